@@ -1,0 +1,231 @@
+Rigduo input 1 dB compression at 39 GHz over the n260 states
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../build/netlist/coupler.spice
+.include ../build/netlist/load.spice
+.include ../build/netlist/rf_bias.spice
+.include ../build/netlist/dac5.spice
+.include ../build/netlist/band_driver.spice
+.include ../spice/rigduo.spice
+.include ../build/tables/typ_n260.spice
+.param vdd=1.2 vref=1.2
+.option method=gear reltol=1e-4
+
+* Keep reltol at 1e-4 here. At 1e-3 gear damps the carrier by an amount that follows the drive
+* level and moved the 1 dB point by 1.7 dB, and trap scattered single runs by more than 1 dB.
+
+* state table as control vectors
+.csparam code_a_s00={code_a_s00}
+.csparam code_b_s00={code_b_s00}
+.csparam code_a_s01={code_a_s01}
+.csparam code_b_s01={code_b_s01}
+.csparam code_a_s02={code_a_s02}
+.csparam code_b_s02={code_b_s02}
+.csparam code_a_s03={code_a_s03}
+.csparam code_b_s03={code_b_s03}
+.csparam code_a_s04={code_a_s04}
+.csparam code_b_s04={code_b_s04}
+.csparam code_a_s05={code_a_s05}
+.csparam code_b_s05={code_b_s05}
+.csparam code_a_s06={code_a_s06}
+.csparam code_b_s06={code_b_s06}
+.csparam code_a_s07={code_a_s07}
+.csparam code_b_s07={code_b_s07}
+.csparam code_a_s08={code_a_s08}
+.csparam code_b_s08={code_b_s08}
+.csparam code_a_s09={code_a_s09}
+.csparam code_b_s09={code_b_s09}
+.csparam code_a_s10={code_a_s10}
+.csparam code_b_s10={code_b_s10}
+.csparam code_a_s11={code_a_s11}
+.csparam code_b_s11={code_b_s11}
+.csparam code_a_s12={code_a_s12}
+.csparam code_b_s12={code_b_s12}
+.csparam code_a_s13={code_a_s13}
+.csparam code_b_s13={code_b_s13}
+.csparam code_a_s14={code_a_s14}
+.csparam code_b_s14={code_b_s14}
+.csparam code_a_s15={code_a_s15}
+.csparam code_b_s15={code_b_s15}
+.csparam vdd_level={vdd}
+
+* supplies
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+
+* DAC inputs, set per state below
+Va0 a0 0 0
+Va1 a1 0 0
+Va2 a2 0 0
+Va3 a3 0 0
+Va4 a4 0 0
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+Vb4 b4 0 0
+Vband band 0 {vdd}
+
+* 50-ohm source and load
+Vsource source 0 dc 0 sin(0 0.2 39e9)
+Rsource source rf_in 50
+Rload rf_out 0 50
+
+Xdut rf_in rf_out a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 band vdd vref 0 rigduo
+
+.control
+set num_threads=1
+
+* run lengths
+let frequency = 39e9
+let period = 1/frequency
+let tstop = 2n
+let cycles = 16
+let tstep = period/64
+let tstart = tstop - cycles*period
+let tmax = period/40
+
+* sweep grid in dBm
+let pmin = -10
+let pmax = 15
+let states = 16
+let p1db = vector(states)
+let gain_small = vector(states)
+
+* Scalars set inside a run's plot must already exist here, or they vanish with that plot.
+let points = 0
+let in_phase = 0
+let quadrature = 0
+let gain = 0
+let compression = 0
+
+* We only simulate the grid points that a search needs, because one 2 ns run of the whole
+* top costs several CPU seconds. Each state starts next to the previous state's 1 dB point
+* and widens its steps until the point is bracketed, then halves the bracket down to 1 dB.
+let start = 3
+let state = 0
+while state < states
+
+  * DAC codes
+  if state < 10
+    let code_a = code_a_s0$&state
+    let code_b = code_b_s0$&state
+  else
+    let code_a = code_a_s$&state
+    let code_b = code_b_s$&state
+  end
+  let rest_a = code_a
+  let rest_b = code_b
+  let bit = 0
+  while bit < 5
+    let level_a = vdd_level*(rest_a - 2*floor(rest_a/2))
+    let level_b = vdd_level*(rest_b - 2*floor(rest_b/2))
+    alter va$&bit dc = $&level_a
+    alter vb$&bit dc = $&level_b
+    let rest_a = floor(rest_a/2)
+    let rest_b = floor(rest_b/2)
+    let bit = bit + 1
+  end
+
+  * search state
+  let low = pmin
+  let low_compression = 0
+  let high = pmax + 1
+  let high_compression = 0
+  let step_up = 1
+  let step_down = 1
+  let power = pmin
+  let runs = 0
+  let searching = 1
+
+  while searching > 0
+    let amplitude_in = sqrt(8*50*1e-3*10^(power/10))
+    alter @vsource[sin] = [ 0 $&amplitude_in $&frequency ]
+    tran $&tstep $&tstop $&tstart $&tmax
+    let runs = runs + 1
+
+    * fundamental over the last whole cycles
+    linearize v(rf_out)
+    let points = length(time)
+    let vout = v(rf_out)[0,points-2]
+    let phase = 2*pi*frequency*time[0,points-2]
+    let in_phase = 2*mean(vout*cos(phase))
+    let quadrature = 2*mean(vout*sin(phase))
+    let gain = 20*log10(sqrt(in_phase^2 + quadrature^2)/amplitude_in)
+    destroy all
+
+    * bracket update
+    if runs = 1
+      let gain_small[state] = gain
+      let power = start
+    else
+      let compression = gain_small[state] - gain
+      if compression < 1
+        let low = power
+        let low_compression = compression
+      else
+        let high = power
+        let high_compression = compression
+      end
+
+      if high - low <= 1
+        let searching = 0
+      else
+        if high > pmax
+          if low >= pmax
+            let searching = 0
+          else
+            let power = low + step_up
+            let step_up = 2*step_up
+            if power > pmax
+              let power = pmax
+            end
+          end
+        else
+          if low = pmin
+            let power = high - step_down
+            let step_down = 2*step_down
+            if power <= pmin
+              let power = pmin + 1
+            end
+          else
+            let power = floor((low + high)/2)
+          end
+        end
+      end
+    end
+
+    if runs >= 12
+      let searching = 0
+    end
+  end
+
+  * interpolated 1 dB point, or the top of the sweep as a lower bound
+  if high > pmax
+    let p1db[state] = pmax
+  else
+    if low = pmin
+      let low_compression = 0
+    end
+    let p1db[state] = low + (1 - low_compression)/(high_compression - low_compression)
+  end
+  let start = floor(p1db[state] + 0.5)
+  if start > pmax
+    let start = pmax
+  end
+  if start <= pmin
+    let start = pmin + 1
+  end
+
+  let result = p1db[state]
+  let small = gain_small[state]
+  echo "state $&state codes $&code_a $&code_b small-signal gain $&small dB, 1 dB point $&result dBm, $&runs runs"
+  let state = state + 1
+end
+
+* A state that is still under 1 dB at +15 dBm is reported as 15, so the figure is then a lower bound.
+let p1db_in_dbm = vecmin(p1db)
+echo "p1db_in_dbm = $&p1db_in_dbm"
+.endc
+.end

@@ -1,0 +1,129 @@
+"""Deck pieces shared by the channel benches: code inputs, ngspice runs, corner headers."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "rigduo.spice"
+LIMITS = ROOT / "signoff" / "rigduo.limits.toml"
+LEAVES = ("coupler", "load", "rf_bias", "dac5", "band_driver")
+STATES = 16
+BAND_BIT = {"n261": 0, "n260": 1}
+CODE_BITS = 5
+LOGIC_HIGH = 1.2
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                        r"unable to open|could not find|singular matrix|measure .* failed", re.IGNORECASE | re.MULTILINE)
+
+# RF ports, code inputs and the top instance
+PORTS = """Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Vport_in rf_in 0 dc 0 ac 1 portnum=1 z0=50
+Vport_out rf_out 0 dc 0 ac 0 portnum=2 z0=50
+Xdut rf_in rf_out a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 band vdd vref 0 rigduo
+"""
+
+
+def code_sources(band_volts=0.0):
+    lines = [f"V{name}{bit} {name}{bit} 0 0" for name in "ab" for bit in range(CODE_BITS)]
+    return "\n".join(lines + [f"Vband band 0 {band_volts:g}"])
+
+
+def alter_codes(code_a, code_b, high=LOGIC_HIGH):
+    """Control lines that set the DAC inputs to two codes (bit 4 is the MSB)."""
+    lines = []
+    for name, code in (("a", code_a), ("b", code_b)):
+        for bit in range(CODE_BITS):
+            lines.append(f"alter V{name}{bit} dc = {high * ((code >> bit) & 1):g}")
+    return "\n".join(lines)
+
+
+def includes(header, cells):
+    return f'.include "{Path(header).resolve()}"\n.include "{Path(cells).resolve()}"\n.include "{TOP}"\n'
+
+
+def run_ngspice(deck_path, log_path=None):
+    """Run a deck in its own folder; raise on any error line or a non-zero exit."""
+    deck_path = Path(deck_path)
+    log_path = Path(log_path or deck_path.with_suffix(".log"))
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log_path.write_text(text)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {done.returncode}; see {log_path}")
+    found = ERROR_LINE.search(text)
+    if found:
+        raise RuntimeError(f"ngspice: '{found.group(0).strip()}' in {log_path}")
+    return text
+
+
+def signoff_inputs():
+    """Header text, cells path and run folder that the sign-off command gives a command bench."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"not run by the sign-off command: {', '.join(missing)} unset")
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    return header.read_text(), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+
+
+# stand-alone runs from make
+
+SHORT_CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.2, "temp": 27},
+    "ss": {"process": "ss", "vdd": 1.2, "temp": 27, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "ff": {"process": "ff", "vdd": 1.2, "temp": 27, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+}
+
+
+def corner(name):
+    """A corner of the locked limits by name, or tt, ss and ff at 1.2 V and 27 C."""
+    corners = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name in corners:
+        return corners[name]
+    if name in SHORT_CORNERS:
+        return SHORT_CORNERS[name] | {"name": name, "params": {"vref": 1.2}}
+    raise SystemExit(f"unknown corner {name!r}: use one of {', '.join([*corners, *SHORT_CORNERS])}")
+
+
+def corner_header(entry):
+    """The model header of a corner, in the form the sign-off command writes it."""
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    process = entry["process"]
+    res, cap, hbt = (entry.get(part, "typ") for part in ("res", "cap", "hbt"))
+    lines = [
+        f".lib {folder}/cornerMOSlv.lib mos_{process}",
+        f".lib {folder}/cornerMOShv.lib mos_{process}",
+        f".lib {folder}/cornerRES.lib res_{res}",
+        f".lib {folder}/cornerCAP.lib cap_{cap}",
+        f".lib {folder}/cornerHBT.lib hbt_{hbt}",
+        f".lib {folder}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
+        f".include {folder}/sg13g2_bondpad.lib",
+        ".option seed=1",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def standalone_inputs(corner_name, folder):
+    """Header file, cells file and folder for a run outside the sign-off command."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* {corner_name}\n" + corner_header(corner(corner_name)))
+    cells = folder / "cells.spice"
+    netlists = [ROOT / "build" / "netlist" / f"{leaf}.spice" for leaf in LEAVES]
+    missing = [str(path) for path in netlists if not path.exists()]
+    if missing:
+        raise SystemExit(f"netlists missing (run make netlists): {', '.join(missing)}")
+    cells.write_text("".join(path.read_text() for path in netlists))
+    init = folder / ".spiceinit"
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    init.write_text(kit.read_text() + "\nset num_threads=1\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    os.environ["PDK"] = "ihp-sg13g2"
+    return header.read_text(), cells, folder

@@ -1,0 +1,230 @@
+"""State-table search on the transistor-level shifter."""
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .channel import BAND_BIT, LOGIC_HIGH, PORTS, TOP, code_sources, includes, run_ngspice
+from .figures import BANDS, STATE_STEP_DEG, STATES, wrap180
+from .header import search_conditions, search_header
+
+CODES = 32
+LSB_VOLTS = 1.2 / CODES
+SWEEPS = {
+    "n261": "sp lin 18 27.5e9 28.35e9",
+    "n260": "sp lin 7 37e9 40e9",
+}
+CENTRES = {"n261": 28.0e9, "n260": 39.0e9}
+
+# cost weights: degrees of phase error traded against dB of loss deviation
+LOSS_MARGIN_DB = 2.3
+DEG_PER_DB = 1.0
+NEAR_TIE_DEG = 0.5
+REFINE_PASSES = 4
+CANDIDATES = 24
+
+DECK = """* Rigduo table search, {band}
+{includes}
+{ports}
+{code_sources}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+let code_a = 0
+while code_a < {codes}
+{bits_a}
+  let code_b = 0
+  while code_b < {codes}
+{bits_b}
+    {sweep}
+    wrdata {raw} S_1_1 S_2_1 S_1_2 S_2_2
+    destroy
+    let code_b = code_b + 1
+  end
+  let code_a = code_a + 1
+end
+echo "search grid done"
+.endc
+.end
+"""
+
+
+def _bit_lines(name, indent):
+    lines = [f"{indent}let rest = code_{name}"]
+    for bit in range(5):
+        lines += [
+            f"{indent}let level = (rest - 2 * floor(rest / 2)) * {LOGIC_HIGH}",
+            f"{indent}alter V{name}{bit} dc = level",
+            f"{indent}let rest = floor(rest / 2)",
+        ]
+    return "\n".join(lines)
+
+
+def grid_deck(band, header_path, cells_path, raw_name):
+    return DECK.format(
+        band=band, includes=includes(header_path, cells_path), ports=PORTS.replace("{", "{{").replace("}", "}}"),
+        code_sources=code_sources(LOGIC_HIGH * BAND_BIT[band]), codes=CODES, bits_a=_bit_lines("a", "  "),
+        bits_b=_bit_lines("b", "    "), sweep=SWEEPS[band], raw=raw_name,
+    )
+
+
+def read_grid(raw_path, points):
+    """(frequencies, S as [code_a, code_b, frequency, 2, 2]) from the appended wrdata file."""
+    rows = []
+    header = None
+    for number, line in enumerate(Path(raw_path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == "frequency":
+            header = header or words
+            if words != header:
+                raise ValueError(f"{raw_path}:{number}: header changed: {line.strip()!r}")
+            continue
+        if len(words) != 9:
+            raise ValueError(f"{raw_path}:{number}: expected 9 numbers, got {len(words)}")
+        rows.append([float(word) for word in words])
+    if header is None:
+        raise ValueError(f"{raw_path} has no header line")
+    data = np.array(rows)
+    if data.shape[0] != CODES * CODES * points:
+        raise ValueError(f"{raw_path} holds {data.shape[0]} rows, expected {CODES * CODES * points}")
+    data = data.reshape(CODES, CODES, points, 9)
+    frequencies = data[0, 0, :, 0]
+    if not np.allclose(data[..., 0], frequencies):
+        raise ValueError(f"{raw_path}: the frequency grid differs between code pairs")
+    s = np.empty((CODES, CODES, points, 2, 2), dtype=complex)
+    for column, (row, col) in zip((1, 3, 5, 7), ((0, 0), (1, 0), (0, 1), (1, 1))):
+        s[..., row, col] = data[..., column] + 1j * data[..., column + 1]
+    return frequencies, s
+
+
+def _judged(frequencies, band):
+    indices = []
+    for frequency in BANDS[band]:
+        index = int(np.argmin(np.abs(frequencies - frequency)))
+        if abs(frequencies[index] - frequency) > 1e6:
+            raise ValueError(f"search grid has no point at {frequency / 1e9:g} GHz")
+        indices.append(index)
+    return indices
+
+
+def phase_slope(phase):
+    """Largest |d phase / d control| in degrees per volt at each code pair, from neighbours."""
+    slopes = []
+    for axis in (0, 1):
+        step = wrap180(np.diff(phase, axis=axis)) / LSB_VOLTS
+        padded = np.abs(step)
+        forward = np.concatenate([padded, np.take(padded, [-1], axis=axis)], axis=axis)
+        backward = np.concatenate([np.take(padded, [0], axis=axis), padded], axis=axis)
+        slopes.append(np.maximum(forward, backward))
+    return np.maximum(*slopes)
+
+
+def _score(phases, losses):
+    errors = wrap180(phases - phases[0] - STATE_STEP_DEG * np.arange(STATES))
+    errors = errors - errors.mean()
+    deviation = np.abs(losses - losses.mean(axis=0)).max()
+    return float(np.sqrt(np.mean(errors ** 2))), float(deviation)
+
+
+def choose_states(frequencies, s, band):
+    """16 code pairs (state order) for one band.
+
+    Each state k aims at phase0 + k x 22.5 degrees at the band centre. A pair's cost is its
+    phase error plus DEG_PER_DB for each dB that its loss, at any judged frequency, lies
+    more than LOSS_MARGIN_DB from the set's mean there. We scan phase0 and the loss level,
+    refine one state at a time, and take the smallest phase slope among near ties.
+    """
+    centre = int(np.argmin(np.abs(frequencies - CENTRES[band])))
+    phase = np.degrees(np.angle(s[:, :, centre, 1, 0]))
+    loss = -20 * np.log10(np.abs(s[:, :, _judged(frequencies, band), 1, 0]))
+    slope = phase_slope(phase).ravel()
+    phase, loss = phase.ravel(), loss.reshape(CODES * CODES, -1)
+
+    def pick(target, level):
+        deviation = np.maximum(0, np.abs(loss - level).max(axis=1) - LOSS_MARGIN_DB)
+        cost = np.abs(wrap180(phase - target)) + DEG_PER_DB * deviation
+        near = np.flatnonzero(cost <= cost.min() + NEAR_TIE_DEG)
+        return int(near[np.argmin(slope[near])])
+
+    def total(picks):
+        rms, deviation = _score(phase[picks], loss[picks])
+        return rms + DEG_PER_DB * max(0.0, deviation - LOSS_MARGIN_DB), rms, deviation
+
+    best = None
+    lowest = loss.mean(axis=1).min()
+    for level in np.arange(lowest, lowest + 12.0, 0.5):
+        for offset in np.arange(0.0, STATE_STEP_DEG, 1.0):
+            picks = [pick(offset + k * STATE_STEP_DEG, level) for k in range(STATES)]
+            # one more pass against the set's own mean loss at each frequency
+            level_set = loss[picks].mean(axis=0)
+            picks = [pick(offset + k * STATE_STEP_DEG, level_set) for k in range(STATES)]
+            result = total(picks)
+            if best is None or result[0] < best[0][0]:
+                best = (result, picks)
+
+    # state-by-state refinement
+    (score, _, _), picks = best
+    for _ in range(REFINE_PASSES):
+        improved = False
+        for k in range(STATES):
+            target = phase[picks[0]] + k * STATE_STEP_DEG if k else None
+            order = np.argsort(np.abs(wrap180(phase - target))) if k else np.arange(CODES * CODES)
+            for candidate in order[:CANDIDATES] if k else order:
+                trial = picks[:k] + [int(candidate)] + picks[k + 1:]
+                result = total(trial)
+                if result[0] < score - 1e-9:
+                    score, picks, improved = result[0], trial, True
+        if not improved:
+            break
+    return [divmod(index, CODES) for index in picks]
+
+
+def search_band(band, header_path, cells_path, folder):
+    """16 code pairs of one band, with the grid's frequencies and S-parameters."""
+    folder = Path(folder)
+    deck = folder / f"search_{band}.sp"
+    raw = f"search_{band}.txt"
+    (folder / raw).unlink(missing_ok=True)
+    deck.write_text(grid_deck(band, header_path, cells_path, raw))
+    run_ngspice(deck, folder / f"search_{band}.log")
+    points = int(SWEEPS[band].split()[2])
+    frequencies, s = read_grid(folder / raw, points)
+    return choose_states(frequencies, s, band), frequencies, s
+
+
+def write_search_header(header_text, folder, nominal=False):
+    """The search's own header in the folder; prints the conditions it sets."""
+    text = search_header(header_text, nominal=nominal)
+    conditions = search_conditions(text)
+    print("search conditions: process {process}, res {res}, cap {cap}, {temp:g} C, vdd {vdd:g} V".format(**conditions))
+    header = Path(folder) / "search_header.spice"
+    header.write_text(text)
+    return header
+
+
+def search_table(header_text, cells_path, folder, nominal=False, bands=("n261", "n260")):
+    """The 32-entry table {band, state} -> (code_a, code_b), searched at 1.2 V and 27 C with
+    the header's process, res and cap. Prints the conditions it used. The bands run side by
+    side, one ngspice process each."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = write_search_header(header_text, folder, nominal)
+    table = [(0, 0)] * (2 * STATES)
+    with ThreadPoolExecutor(len(bands)) as pool:
+        found = pool.map(lambda band: search_band(band, header, cells_path, folder)[0], bands)
+        for band, states in zip(bands, found):
+            for k, codes in enumerate(states):
+                table[BAND_BIT[band] * STATES + k] = codes
+    return table
+
+
+def write_table(table, path):
+    lines = ["* state table: entry = band x 16 + state, written by rfmeas.search"]
+    lines += [f"* {index:2d} {a:2d} {b:2d}" for index, (a, b) in enumerate(table)]
+    Path(path).write_text("\n".join(lines) + "\n")
