@@ -48,27 +48,27 @@ Rigduo input 1 dB compression at 39 GHz over the n260 states
 .csparam code_b_s14={code_b_s14}
 .csparam code_a_s15={code_a_s15}
 .csparam code_b_s15={code_b_s15}
-.csparam vdd_level={vdd}
 
 * supplies
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 
-* DAC inputs, set per state below
-Va0 a0 0 0
-Va1 a1 0 0
-Va2 a2 0 0
-Va3 a3 0 0
-Va4 a4 0 0
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 0
-Vb4 b4 0 0
+* DAC inputs from the state's codes
+.param code_a=0 code_b=0 drive=0.2
+Va0 a0 0 {vdd*(floor(code_a) - 2*floor(code_a/2))}
+Va1 a1 0 {vdd*(floor(code_a/2) - 2*floor(code_a/4))}
+Va2 a2 0 {vdd*(floor(code_a/4) - 2*floor(code_a/8))}
+Va3 a3 0 {vdd*(floor(code_a/8) - 2*floor(code_a/16))}
+Va4 a4 0 {vdd*(floor(code_a/16) - 2*floor(code_a/32))}
+Vb0 b0 0 {vdd*(floor(code_b) - 2*floor(code_b/2))}
+Vb1 b1 0 {vdd*(floor(code_b/2) - 2*floor(code_b/4))}
+Vb2 b2 0 {vdd*(floor(code_b/4) - 2*floor(code_b/8))}
+Vb3 b3 0 {vdd*(floor(code_b/8) - 2*floor(code_b/16))}
+Vb4 b4 0 {vdd*(floor(code_b/16) - 2*floor(code_b/32))}
 Vband band 0 {vdd}
 
 * 50-ohm source and load
-Vsource source 0 dc 0 sin(0 0.2 39e9)
+Vsource source 0 dc 0 sin(0 {drive} 39e9)
 Rsource source rf_in 50
 Rload rf_out 0 50
 
@@ -100,6 +100,9 @@ let quadrature = 0
 let gain = 0
 let compression = 0
 
+* Every run starts from reset. Without it, a transient after another one began from an operating
+* point with vrf near 11 V and moved the gain by more than 1 dB.
+
 * We only simulate the grid points that a search needs, because one 2 ns run of the whole
 * top costs several CPU seconds. Each state starts next to the previous state's 1 dB point
 * and widens its steps until the point is bracketed, then halves the bracket down to 1 dB.
@@ -115,18 +118,8 @@ while state < states
     let code_a = code_a_s$&state
     let code_b = code_b_s$&state
   end
-  let rest_a = code_a
-  let rest_b = code_b
-  let bit = 0
-  while bit < 5
-    let level_a = vdd_level*(rest_a - 2*floor(rest_a/2))
-    let level_b = vdd_level*(rest_b - 2*floor(rest_b/2))
-    alter va$&bit dc = $&level_a
-    alter vb$&bit dc = $&level_b
-    let rest_a = floor(rest_a/2)
-    let rest_b = floor(rest_b/2)
-    let bit = bit + 1
-  end
+  alterparam code_a = $&code_a
+  alterparam code_b = $&code_b
 
   * search state
   let low = pmin
@@ -141,7 +134,8 @@ while state < states
 
   while searching > 0
     let amplitude_in = sqrt(8*50*1e-3*10^(power/10))
-    alter @vsource[sin] = [ 0 $&amplitude_in $&frequency ]
+    alterparam drive = $&amplitude_in
+    reset
     tran $&tstep $&tstop $&tstart $&tmax
     let runs = runs + 1
 

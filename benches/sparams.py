@@ -3,7 +3,6 @@
 
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -59,17 +58,13 @@ def main():
     # the shifter at the corner
     header = folder / "corner_header.spice"
     header.write_text(header_text)
-    with ThreadPoolExecutor(len(bands)) as pool:
-        networks = dict(zip(bands, pool.map(
-            lambda band: run_band(band, header, cells, folder,
-                                  table[BAND_BIT[band] * STATES:(BAND_BIT[band] + 1) * STATES]), bands)))
-
     for band in bands:
         entries = table[BAND_BIT[band] * STATES:(BAND_BIT[band] + 1) * STATES]
+        networks = run_band(band, header, cells, folder, entries)
         print(f"{band} table: " + " ".join(f"{a}/{b}" for a, b in entries))
-        errors, rms = phase_error_at(networks[band], CENTRES[band])
+        errors, rms = phase_error_at(networks, CENTRES[band])
         print(f"{band} state errors (deg): " + " ".join(f"{error:+.1f}" for error in errors))
-        figures = loss_figures(networks[band], band)
+        figures = loss_figures(networks, band)
         print(f"rms_error_{FIGURE_NAMES[band]}_deg = {rms:.4f}")
         print(f"loss_mean_{band}_db = {figures.mean_loss_db:.4f}")
         print(f"loss_spread_{band}_db = {figures.loss_deviation_db:.4f}")

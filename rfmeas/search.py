@@ -1,6 +1,5 @@
 """State-table search on the transistor-level shifter."""
 
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -210,17 +209,14 @@ def write_search_header(header_text, folder, nominal=False):
 
 def search_table(header_text, cells_path, folder, nominal=False, bands=("n261", "n260")):
     """The 32-entry table {band, state} -> (code_a, code_b), searched at 1.2 V and 27 C with
-    the header's process, res and cap. Prints the conditions it used. The bands run side by
-    side, one ngspice process each."""
+    the header's process, res and cap. Prints the conditions it used."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = write_search_header(header_text, folder, nominal)
     table = [(0, 0)] * (2 * STATES)
-    with ThreadPoolExecutor(len(bands)) as pool:
-        found = pool.map(lambda band: search_band(band, header, cells_path, folder)[0], bands)
-        for band, states in zip(bands, found):
-            for k, codes in enumerate(states):
-                table[BAND_BIT[band] * STATES + k] = codes
+    for band in bands:
+        states = search_band(band, header, cells_path, folder)[0]
+        table[BAND_BIT[band] * STATES:(BAND_BIT[band] + 1) * STATES] = states
     return table
 
 

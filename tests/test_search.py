@@ -1,0 +1,90 @@
+import numpy as np
+import pytest
+
+from rfmeas.search import CODES, choose_states, phase_slope, read_grid
+
+FREQUENCIES = np.array([37e9, 37.5e9, 38e9, 38.5e9, 39e9, 39.5e9, 40e9])
+CENTRE = 4
+
+
+def grid(phase_deg, loss_db=None):
+    """S-parameters of a made-up shifter: S21 from a phase map [a, b] and a loss map [a, b, f]."""
+    if loss_db is None:
+        loss_db = np.full((CODES, CODES, FREQUENCIES.size), 6.0)
+    s = np.zeros((CODES, CODES, FREQUENCIES.size, 2, 2), dtype=complex)
+    s[..., 1, 0] = 10 ** (-loss_db / 20) * np.exp(1j * np.radians(phase_deg))[:, :, None]
+    s[..., 0, 1] = s[..., 1, 0]
+    s[..., 0, 0] = s[..., 1, 1] = 0.1
+    return s
+
+
+def test_exact_states_are_found():
+    codes_a, codes_b = np.meshgrid(np.arange(CODES), np.arange(CODES), indexing="ij")
+    phase = 22.5 * codes_a + 0.7 * codes_b
+    states = choose_states(FREQUENCIES, grid(phase), "n260")
+
+    picked = np.array([phase[a, b] for a, b in states])
+    errors = (picked - picked[0] - 22.5 * np.arange(16) + 180) % 360 - 180
+    assert np.abs(errors).max() < 1e-9
+
+
+def test_lossy_exact_pair_gives_way_to_a_flat_neighbour():
+    codes_a, codes_b = np.meshgrid(np.arange(CODES), np.arange(CODES), indexing="ij")
+    phase = 22.5 * codes_a + 3.0 * (codes_b > 0)
+    loss = np.full((CODES, CODES, FREQUENCIES.size), 6.0)
+    # state 5 exists exactly only at b = 0, and there it is 10 dB lossier
+    loss[5, 0, :] = loss[21, 0, :] = 16.0
+    states = choose_states(FREQUENCIES, grid(phase, loss), "n260")
+
+    assert (5, 0) not in states and (21, 0) not in states
+
+
+def test_slope_breaks_near_ties():
+    codes_a, codes_b = np.meshgrid(np.arange(CODES), np.arange(CODES), indexing="ij")
+    # a steep half (a < 16) and a shallow half (a >= 16) give the same phases
+    phase = np.where(codes_a < 16, 22.5 * codes_a + 40.0 * np.sin(codes_b), 22.5 * (codes_a - 16))
+    states = choose_states(FREQUENCIES, grid(phase), "n260")
+
+    assert all(a >= 16 for a, _ in states)
+
+
+def test_phase_slope_in_degrees_per_volt():
+    codes_a, codes_b = np.meshgrid(np.arange(CODES), np.arange(CODES), indexing="ij")
+    slope = phase_slope(45.0 * codes_a + 10.0 * codes_b)
+    # 45 degrees per 37.5 mV step is 1200 deg/V
+    assert slope == pytest.approx(np.full((CODES, CODES), 1200.0))
+
+
+def write_grid(path, rows, header=" frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2"):
+    lines = []
+    for row in rows:
+        lines += [header, row]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_grid_file_round_trip(tmp_path):
+    rows = [f" {37e9:.8e} 0.1 0 {0.5 * np.cos(k / 100):.8e} {0.5 * np.sin(k / 100):.8e} 0 0 0.1 0" for k in range(CODES * CODES)]
+    write_grid(tmp_path / "grid.txt", rows)
+    frequencies, s = read_grid(tmp_path / "grid.txt", 1)
+    assert frequencies == pytest.approx([37e9])
+    assert s[3, 7, 0, 1, 0] == pytest.approx(0.5 * np.exp(1j * (3 * CODES + 7) / 100))
+
+
+def test_garbled_grid_fails(tmp_path):
+    rows = [f" {37e9:.8e} 0.1 0 0.5 0 0 0 0.1 0"] * (CODES * CODES)
+    rows[100] = rows[100].replace("0.5", "0.5x")
+    write_grid(tmp_path / "grid.txt", rows)
+    with pytest.raises(ValueError):
+        read_grid(tmp_path / "grid.txt", 1)
+
+
+def test_short_grid_fails(tmp_path):
+    rows = [f" {37e9:.8e} 0.1 0 0.5 0 0 0 0.1 0"] * (CODES * CODES - 1)
+    write_grid(tmp_path / "grid.txt", rows)
+    with pytest.raises(ValueError):
+        read_grid(tmp_path / "grid.txt", 1)
+
+
+def test_missing_grid_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_grid(tmp_path / "absent.txt", 1)
