@@ -78,9 +78,9 @@ def leaves(names, netlist):
     return "\n".join(parts) + "\n"
 
 
-def prepare(bench, label, corner_header, netlist, edit=None):
+def prepare(bench, label, corner_header, netlist, edit=None, root=RESULTS):
     """Write the run folder of one corner: the deck with this header and these leaves in place of its own."""
-    folder = RESULTS / bench / label
+    folder = Path(root) / bench / label
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
     with open(folder / ".spiceinit", "a") as init:

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Varactor step tracking over temperature and stability of the vrf follower, at one corner."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import bias_loop  # noqa: E402
+import blockbench  # noqa: E402
+import cv_step  # noqa: E402
+from rfmeas.channel import signoff_inputs  # noqa: E402
+
+TEMPERATURES = (-40, 27, 85)
+
+
+def main():
+    header_text, cells, folder = signoff_inputs()
+    if len(re.findall(r"(?m)^\.temp\s", header_text)) != 1:
+        raise SystemExit("the header must set .temp exactly once")
+
+    # step midpoint at both ends of the range, the corner's process, supply and passives
+    steps = [blockbench.prepare("cv_step", f"temp_{temp}", re.sub(r"(?m)^\.temp\s.*$", f".temp {temp}", header_text),
+                                cells, root=folder) for temp in TEMPERATURES]
+    loop = blockbench.prepare("bias_loop", "corner", header_text, cells, bias_loop.open_loop, root=folder)
+    logs = blockbench.run_all([*steps, loop], 1)
+
+    middle = {temp: cv_step.step(log)["midpoint"] for temp, log in zip(TEMPERATURES, logs)}
+    for temp in TEMPERATURES:
+        print(f"step midpoint at {temp} C: {1e3 * middle[temp]:.1f} mV")
+    shift = max(abs(middle[temp] - middle[27]) for temp in (-40, 85))
+    gain, unity, phase_margin = bias_loop.margin(loop)
+    print(f"loop gain {gain:.1f} dB, unity gain at {unity / 1e6:.1f} MHz")
+    print(f"midpoint_shift_mv = {1e3 * shift:.3f}")
+    print(f"phase_margin_deg = {phase_margin:.2f}")
+
+
+if __name__ == "__main__":
+    main()
