@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import beam_digital  # noqa: E402
 from rfmeas import largest_step, wrap180  # noqa: E402
+from rfmeas.channel import corner, standalone_inputs  # noqa: E402
 from rfmeas.search import search_table  # noqa: E402
 
 VVP = ROOT / "build" / "logic" / "beam_state.vvp"
@@ -56,6 +57,12 @@ class Setup:
     folder: Path
     corner: str
     vdd: float
+
+
+def standalone_setup(corner_name, out):
+    header_text, cells, folder = standalone_inputs(corner_name, Path(out) / corner_name)
+    return Setup(header=(folder / "header.spice").resolve(), netlist=cells.resolve(), folder=folder.resolve(),
+                 corner=corner_name, vdd=float(corner(corner_name)["vdd"]))
 
 
 def environment_setup():
@@ -301,9 +308,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--held", action="store_true",
                         help="repeat both steps with the carrier held on from before the strobe through the first window")
+    parser.add_argument("--corner", help="run outside the sign-off command at this corner")
+    parser.add_argument("--out", default="build/beam", help="folder of a stand-alone run")
     arguments = parser.parse_args()
 
-    setup = environment_setup()
+    setup = standalone_setup(arguments.corner, arguments.out) if arguments.corner else environment_setup()
     setup.folder.mkdir(parents=True, exist_ok=True)
     vvp = link_vvp(setup.folder)
     print(f"beam: corner {setup.corner}, vdd {setup.vdd:g} V")
