@@ -56,6 +56,13 @@ sparams: $(NETLISTS) build/venv/.done
 beam: $(NETLISTS) build/venv/.done build/logic/beam_state.vvp
 	$(PYTHON) benches/beam.py --corner $(CORNER) --out build/beam
 
+# block benches of the design review, results in build/blocks/
+blocks: $(NETLISTS) build/venv/.done
+	$(PYTHON) benches/cv_step.py --jobs 4
+	$(PYTHON) benches/load_coverage.py --jobs 4
+	$(PYTHON) benches/coupler_check.py
+	$(PYTHON) benches/bias_loop.py --jobs 3
+
 test: build/venv/.done
 	$(PYTHON) -m pytest -q tests
 

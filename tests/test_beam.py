@@ -1,0 +1,39 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import beam  # noqa: E402
+
+PERIOD = 1 / beam.CARRIER_HZ
+START, STOP = 100e-9, 100e-9 + beam.WINDOW_CYCLES * PERIOD
+
+
+def uneven_time(points=4000, seed=3):
+    # solver steps are uneven, so the samples are too
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, points)
+    return START - 0.2e-9 + np.cumsum(steps) * (STOP - START + 0.4e-9) / steps.sum()
+
+
+def test_phase_of_a_delayed_copy():
+    time = uneven_time()
+    source = 0.2 * np.sin(2 * np.pi * beam.CARRIER_HZ * time)
+    # 2 ps late at 39 GHz is 28.08 degrees of lag
+    output = 0.05 * np.sin(2 * np.pi * beam.CARRIER_HZ * (time - 2e-12))
+    ratio = beam.phasor(time, output, START, STOP) / beam.phasor(time, source, START, STOP)
+    assert np.degrees(np.angle(ratio)) == pytest.approx(-28.08, abs=0.05)
+    assert abs(ratio) == pytest.approx(0.25, rel=1e-3)
+
+
+def test_window_mean_of_a_ramp():
+    time = uneven_time()
+    values = 1e6 * (time - START)
+    # mean of a ramp over the window is its value at the middle
+    assert beam.window_mean(time, values, START, STOP) == pytest.approx(1e6 * (STOP - START) / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [[0.3, -0.5, 0.1], [0.1, -0.5, 0.3], [-0.5, 0.3, 0.1]])
+def test_worst_keeps_the_largest_magnitude(values):
+    assert beam.worst(values) == -0.5
