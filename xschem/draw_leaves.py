@@ -213,7 +213,7 @@ def load():
     s.heading(-460, -960, "load: varactor reflection load with band switch",
               "Each bank is an anti-series pair of NMOS varactors with drain and source tied. "
               "Both pairs return through ret, which Cret bypasses to vss.",
-              "Gates and ret are fed through 1 kOhm to keep the control and bias nodes off the RF path.")
+              "Gates are fed through 500 ohm and ret through 1 kOhm, to keep the control and bias nodes off the RF path.")
 
     for number, name in ((4, "va"), (5, "vb"), (6, "sw"), (7, "vrf")):
         s.pin("ipin", -440, -360 + 40 * number, name, number)
@@ -229,8 +229,8 @@ def load():
     for x0, control, gate, node, suffix, reason in banks:
         s.label(x0 - 80, -620, control)
         s.wire((x0 - 80, -620), (x0 - 80, -590))
-        s.rppd(f"Rfeed_{gate[1]}", x0 - 80, -560, 0, "1u", "3.5u")
-        s.note(x0 - 320, -580, "1 kOhm, 200 times the gate", "reactance at 28 GHz")
+        s.rppd(f"Rfeed_{gate[1]}", x0 - 80, -560, 0, "1u", "1.66u")
+        s.note(x0 - 320, -580, "500 ohm, 100 times the gate", "reactance at 28 GHz")
         s.wire((x0 - 80, -530), (x0 - 80, -500), (x0 + 40, -500))
         s.net(x0 + 40, -500, gate)
         s.wire((x0 + 40, -500), (x0 + 40, -640), (x0 + 80, -640))
@@ -373,10 +373,10 @@ def dac5():
     s = Sheet()
     s.heading(-300, -1100, "dac5: 5-bit R-2R DAC on the vref rail",
               "Each bit passes two inverters, so a high d drives its leg to vref and out rises with the code.",
-              "Unit R is 70/w + 260 l/(w + 6 nm) ohm with b = 0 (PDK formula), 5.00 kOhm at w = 1 um and l = 19.075 um.",
+              "Unit R is 70/w + 260 l/(w + 6 nm) ohm with b = 0 (PDK formula), 4.00 kOhm at w = 1 um and l = 15.21 um.",
               "Every 2R is two units in series, so the 2:1 ratio holds with the contact resistance included.",
               "Units are 1 um wide because the 10 nm edge sigma of a narrower strip would dominate their mismatch.")
-    unit = ("1u", "19.075u")
+    unit = ("1u", "15.21u")
 
     for number, name in enumerate(["d0", "d1", "d2", "d3", "d4"], start=1):
         s.pin("ipin", -240, -400 + 40 * number, name, number)
@@ -396,7 +396,7 @@ def dac5():
         s.wire((base, drive_y), (base + 220, drive_y))
         driver = base + 300
         s.inverter(driver, drive_y, f"drive{k}", 4.0, 2, 11.0, 4, "vref", "vss",
-                   "Ron 180 ohm, as the NMOS", "Ron 180 ohm, 2% of 2R")
+                   "Ron 180 ohm, as the NMOS", "Ron 180 ohm, 2.3% of 2R")
         leg = driver + 180
         legs.append(leg)
         s.wire((driver, drive_y), (leg, drive_y), (leg, ladder_y + 230))
