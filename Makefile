@@ -62,6 +62,12 @@ blocks: $(NETLISTS) build/venv/.done
 	$(PYTHON) benches/load_coverage.py --jobs 4
 	$(PYTHON) benches/coupler_check.py
 	$(PYTHON) benches/bias_loop.py --jobs 3
+	mkdir -p build/blocks/leaf_checks
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/leaf_checks/
+	echo "set num_threads=1" >> build/blocks/leaf_checks/.spiceinit
+	cd build/blocks/leaf_checks && for deck in dac5_check band_driver_check; do \
+		ngspice -b $(CURDIR)/benches/$$deck.sp > $$deck.log 2>&1 || { cat $$deck.log; exit 1; }; \
+		grep -E '^[a-z_0-9]+ += ' $$deck.log | tee $$deck.txt; done
 
 test: build/venv/.done
 	$(PYTHON) -m pytest -q tests

@@ -68,7 +68,10 @@ With 5 kOhm DACs and 1 kOhm gate feeds the control node of each bank group (abou
 gates) settled with a time constant near 17 ns at ss_hot. 100 ns after the largest step vb was
 still 3.3 mV short, and the phase was 5.2 degrees from its final value (beam, ss_hot, commit
 04d5ce7). The DAC ladders now use R = 4 kOhm and the gate feeds 500 ohm, which cuts the time
-constant by a quarter at the cost of about 0.1 mW more in the ladders.
+constant by a quarter at the cost of about 0.1 mW more in the ladders. The settling error is now
+1.3 degrees at typical but still 2.35 at ss_hot, where vb is 1.9 mV short, and 2.13 at ff_cold,
+where vrf is 1.2 mV high (signoff run, commit da0568f). The DC power at typical rose to 0.54 mW.
+Both misses are listed as open.
 
 State table search
 ------------------
@@ -87,8 +90,8 @@ one band therefore costs 60 to 100 CPU seconds. We accepted that for this cut.
 Mismatch
 --------
 
-Three n260 states miss the 2.5 degree sigma by up to 0.18 degrees (mismatch, 20 samples, commit
-04d5ce7). Their code pairs have phase slopes of 1220 to 1530 deg/V, above the 1200 deg/V that the
+Three n260 states miss the 2.5 degree sigma by up to 0.23 degrees (mismatch, 20 samples, signoff
+run, commit da0568f). Their code pairs have phase slopes of 1220 to 1540 deg/V, above the 1200 deg/V that the
 architecture budgets, so the DAC and replica offsets move them most. The search's slope rule
 acts only among near ties of 0.5 degrees, which is too narrow to keep them off the steep part.
 
@@ -96,9 +99,10 @@ Compression
 -----------
 
 The 39 GHz compression deck simulates each state from a 50-ohm source over input power and
-brackets the 1 dB point. States with both codes on the C-V step compress first, down to -5.1 dBm
-(compression, typ, commit ed29906), against a stretch target of +3 dBm. The deck costs about 15
-CPU minutes because the whole channel is simulated at every step, the DACs included.
+brackets the 1 dB point. States with both codes on the C-V step compress first, down to -5.3 dBm
+(compression, typ, signoff run, commit da0568f), against a stretch target of +3 dBm. The deck costs
+about 20 CPU minutes because the whole channel is simulated at every step, the DACs included,
+and it is the longest job of the sign-off run.
 
 Sign-off set-up
 ---------------

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were drawn. Each finding below is a case that
-breaks the plan, the fix that went into the design, and the bench or test that now shows it.
+The architecture was reviewed twice before the circuits were drawn. Each finding below is a case
+that breaks it, the fix that went into the design, and the bench or test that now shows it.
 Severity is the reviewers' own grading.
 
 First review
@@ -40,7 +40,7 @@ First review
      - No DAC resistance met both the settling and the power row with the old node
        capacitance.
      - serious
-     - No clock wait and no bypass on the control node; R of 4 to 5 kOhm.
+     - No clock wait and no bypass on the control node; R = 4 kOhm and 500-ohm gate feeds.
      - dc_power and settling_39g from the same beam run
    * - R5
      - The replica's offset moves every state at once, and a true sigma of 2.2 degrees fails
@@ -116,11 +116,12 @@ Second review
      - serious
      - Flipped voltage follower: the replica runs at a fixed current and an NMOS sink to vss
        takes the kick; a small NMOS follower from vref sources the opposite kick.
-     - settling_39g and the vrf tail in the beam bench; loop stability in ``make blocks``
+     - settling_39g and the vrf tail in the beam bench; bias_stability (phase margin at least 45
+       degrees) at every corner
    * - S2
      - The 15 mV allowed for C-V step drift is worth 9 to 16 degrees, not 8, so the corner sum
        exceeds 15 degrees.
      - serious
-     - Typical carried as 4.5 degrees, temperature as 7.5, and the step tracking target
-       tightened to about 6 mV.
-     - C-V step bench in ``make blocks``; the drift is still 10 to 16 mV (listed as open)
+     - Typical carried as 4.5 degrees and temperature as 7.5. The tap of vm mixes in a diode
+       voltage, so the step holds within 3 mV from -40 to 85 C.
+     - bias_tracking (at most 6 mV) at every corner; C-V step bench in ``make blocks``
