@@ -112,3 +112,12 @@ outside the drawn core. The coupler's schematic entry therefore lists spice/coil
 its netlist. The top level includes the same file for the switched-inductor transformers, so
 ngspice reports that the second definition of hybrid_coils is ignored. The two are the same
 text.
+
+Known gaps of the benches
+-------------------------
+
+The AC benches (sparams, mismatch and the table search) drive the DAC code inputs and the band
+input from DC sources at 1.2 V at every corner, where the channel's standard-cell buffers would
+give vdd (1.08 V at the slow corners and ff_hot, 1.32 V at ff_cold). The beam bench drives them
+through the buffers. The DAC inputs pass two inverters on vref before the ladder, so the ladder
+voltages are not expected to move, but this has not been simulated yet.

@@ -14,7 +14,9 @@ BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 
 
 def limits():
-    rows = tomllib.loads((ROOT / "signoff" / "rigduo.limits.toml").read_text())["spec"]
+    rows = []
+    for name in ("rigduo.limits.toml", "rigduo.toml"):
+        rows += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
     return {row["name"]: row for row in rows}
 
 
