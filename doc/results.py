@@ -22,12 +22,10 @@ def limits():
 
 def table(values_csv, run_name):
     found = defaultdict(dict)
-    netlist = {}
     with open(values_csv, newline="") as stream:
         for entry in csv.DictReader(stream):
             corner = entry["where"].split(",")[0].split()[0]
             found[entry["row"]].setdefault(corner, []).append(float(entry["value"]))
-            netlist[entry["row"]] = entry["netlist"]
     specs = limits()
 
     # mismatch rows fold into the worst state
