@@ -5,26 +5,40 @@ SHELL := /bin/bash
 PYTHON := build/venv/bin/python
 LEAVES := coupler load rf_bias dac5 band_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BAND ?= n260
+LEAF_CHECKS := $(patsubst %,build/blocks/leaf_checks/%.txt,dac5_check band_driver_check)
+BAND ?=
 CORNER ?= typ
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
+KIT := $(PDK_ROOT)/ihp-sg13g2
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv logic tables sparams beam blocks lut pex datasheet test signoff clean
+# a failed recipe must not leave its target behind for the next run to trust
+.DELETE_ON_ERROR:
+
+.PHONY: all netlists venv logic tables sparams beam blocks lut pex datasheet test signoff clean kit
 
 all: netlists logic tables
+
+# every rule that reads the kit waits on this check
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set, so the ihp-sg13g2 kit cannot be found" >&2; exit 1; }
+	@test -d "$(KIT)" || { echo "make: no ihp-sg13g2 kit in PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
 
 # leaf netlists from the schematics
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+# xschem writes to a .part file, which becomes the netlist only after the checks
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) | kit
+	rm -f $@ $@.part
 	mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
-		-o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
-	if grep -qE 'IS MISSING|Symbol not found|^Error' build/netlist/$*.log $@; then \
-		cat build/netlist/$*.log; rm -f $@; exit 1; fi
-	grep -q '^\.subckt $* ' $@
+		-o build/netlist -N $*.spice.part $< > build/netlist/$*.log 2>&1 \
+		|| { cat build/netlist/$*.log; rm -f $@.part; exit 1; }
+	if grep -qE 'IS MISSING|Symbol not found|^Error' build/netlist/$*.log $@.part \
+		|| ! grep -q '^\.subckt $* ' $@.part; then \
+		cat build/netlist/$*.log; rm -f $@.part; exit 1; fi
+	mv $@.part $@
 
 # python environment
 venv: build/venv/.done
@@ -44,35 +58,41 @@ build/logic/beam_state.vvp: rtl/beam_state.sv benches/beam_state_cosim.sv
 # typical state table for the compression deck
 tables: build/tables/typ_n260.spice
 
-build/tables/typ_n260.spice: $(NETLISTS) build/venv/.done spice/*.spice rfmeas/*.py
+build/tables/typ_n260.spice: $(NETLISTS) build/venv/.done spice/*.spice rfmeas/*.py | kit
 	$(PYTHON) benches/state_table.py --corner typ --out build/tables
 
-# 16 Touchstone files of one band at one corner
-sparams: $(NETLISTS) build/venv/.done
-	$(PYTHON) benches/sparams.py --corner $(CORNER) --band $(BAND) --out build/sparams
-	@echo "Touchstone files in build/sparams/$(CORNER)/$(BAND)/"
+# 16 Touchstone files per band at one corner, both bands unless BAND names one
+sparams: $(NETLISTS) build/venv/.done | kit
+	$(PYTHON) benches/sparams.py --corner $(CORNER) $(if $(BAND),--band $(BAND)) --out build/sparams
+	@echo "Touchstone files in $(foreach band,$(or $(BAND),n261 n260),build/sparams/$(CORNER)/$(band)/)"
 
 # whole channel in transient
-beam: $(NETLISTS) build/venv/.done build/logic/beam_state.vvp
+beam: $(NETLISTS) build/venv/.done build/logic/beam_state.vvp | kit
 	$(PYTHON) benches/beam.py --corner $(CORNER) --out build/beam
 
 # block benches of the design review, results in build/blocks/
-blocks: $(NETLISTS) build/venv/.done
-	$(PYTHON) benches/cv_step.py --jobs 4
-	$(PYTHON) benches/load_coverage.py --jobs 4
+blocks: $(NETLISTS) build/venv/.done $(LEAF_CHECKS) | kit
+	$(PYTHON) benches/unit_cell.py
+	$(PYTHON) benches/cv_step.py --jobs 2
+	$(PYTHON) benches/load_coverage.py --jobs 2
 	$(PYTHON) benches/coupler_check.py
-	$(PYTHON) benches/bias_loop.py --jobs 3
-	mkdir -p build/blocks/leaf_checks
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/leaf_checks/
-	echo "set num_threads=1" >> build/blocks/leaf_checks/.spiceinit
-	cd build/blocks/leaf_checks && for deck in dac5_check band_driver_check; do \
-		ngspice -b $(CURDIR)/benches/$$deck.sp > $$deck.log 2>&1 || { cat $$deck.log; exit 1; }; \
-		grep -E '^[a-z_0-9]+ += ' $$deck.log | tee $$deck.txt; done
+	$(PYTHON) benches/bias_loop.py --jobs 2
+
+# dac5 and band_driver decks, run from benches/ with the kit's init file of leaf_checks
+build/blocks/leaf_checks/.spiceinit: | kit
+	mkdir -p $(@D)
+	cp $(KIT)/libs.tech/ngspice/.spiceinit $@
+	echo "set num_threads=1" >> $@
+
+build/blocks/leaf_checks/%.txt: benches/%.sp $(NETLISTS) build/venv/.done build/blocks/leaf_checks/.spiceinit | kit
+	SPICE_USERINIT_DIR=$(CURDIR)/$(@D) $(PYTHON) -m rfmeas.runner $< --log $(@D)/$*.log
+	grep -E '^[a-z_0-9]+ += ' $(@D)/$*.log > $@
+	cat $@
 
 test: build/venv/.done
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all | kit
 	signoff run signoff/rigduo.toml
 
 lut pex datasheet:

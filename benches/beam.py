@@ -3,9 +3,7 @@
 
 import argparse
 import os
-import re
 import resource
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -17,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import beam_digital  # noqa: E402
-from rfmeas import largest_step, wrap180  # noqa: E402
+from rfmeas import largest_step, runner, wrap180  # noqa: E402
 from rfmeas.channel import corner, standalone_inputs  # noqa: E402
 from rfmeas.search import search_table  # noqa: E402
 
@@ -46,8 +44,6 @@ RAMP = 0.5e-9
 RAMP_SEGMENTS = 8
 GUARD = 0.25e-9
 HELD_LEAD = 3e-9
-
-LOG_FAULTS = re.compile(r"error|timestep too small|failed|no such vector|not found|singular", re.IGNORECASE)
 
 
 @dataclass
@@ -139,23 +135,14 @@ def run_ngspice(setup, name, text, columns, stop):
 
     before = children_cpu()
     start = time.monotonic()
-    run = subprocess.run(["ngspice", "-b", "-o", log.name, deck_file.name], cwd=setup.folder,
-                         capture_output=True, text=True)
+    try:
+        runner.run_ngspice(deck_file, log)
+    except runner.NgspiceError as error:
+        sys.exit(f"beam: {error}")
     wall = time.monotonic() - start
     cpu = children_cpu() - before
-
-    # log and data checks
-    problems = []
-    if run.returncode != 0:
-        problems.append(f"exit {run.returncode}")
-    if not log.is_file():
-        problems.append("no log")
-    text = run.stdout + run.stderr + (log.read_text(errors="replace") if log.is_file() else "")
-    problems += [line.strip() for line in text.splitlines() if LOG_FAULTS.search(line)]
     if not data_file.is_file():
-        problems.append(f"no {data_file.name}")
-    if problems:
-        sys.exit(f"beam: ngspice {name} failed ({'; '.join(problems[:5])}), see {log}")
+        sys.exit(f"beam: ngspice {name} wrote no {data_file.name}, see {log}")
 
     # vectors
     with data_file.open() as stream:

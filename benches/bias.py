@@ -26,9 +26,14 @@ def main():
     loop = blockbench.prepare("bias_loop", "corner", header_text, cells, bias_loop.open_loop, root=folder)
     logs = blockbench.run_all([*steps, loop], 1)
 
-    middle = {temp: cv_step.step(log)["midpoint"] for temp, log in zip(TEMPERATURES, logs)}
-    for temp in TEMPERATURES:
-        print(f"step midpoint at {temp} C: {1e3 * middle[temp]:.1f} mV")
+    steps = {temp: cv_step.step(log) for temp, log in zip(TEMPERATURES, logs)}
+    middle = {temp: one["midpoint"] for temp, one in steps.items()}
+    for temp, one in steps.items():
+        print(f"step at {temp} C: 10% {1e3 * one['foot']:.1f} mV, midpoint {1e3 * one['midpoint']:.1f} mV, "
+              f"90% {1e3 * one['top']:.1f} mV, vrf {1e3 * one['vrf']:.1f} mV")
+    for key, name in (("foot", "10%"), ("top", "90%")):
+        moved = [1e3 * (steps[temp][key] - steps[27][key]) for temp in (-40, 85)]
+        print(f"{name} point shift at -40 C and 85 C: {moved[0]:+.1f} mV, {moved[1]:+.1f} mV")
     shift = max(abs(middle[temp] - middle[27]) for temp in (-40, 85))
     gain, unity, phase_margin = bias_loop.margin(loop)
     print(f"loop gain {gain:.1f} dB, unity gain at {unity / 1e6:.1f} MHz")

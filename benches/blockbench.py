@@ -6,10 +6,13 @@ import os
 import re
 import resource
 import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from rfmeas.runner import NgspiceError, run_ngspice  # noqa: E402
+
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build" / "netlist"
 RESULTS = ROOT / "build" / "blocks"
@@ -24,9 +27,6 @@ CORNERS = {
     "ff_cold": ("ff", -40, 1.32),
     "ff_hot": ("ff", 85, 1.08),
 }
-
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                    r"undefined parameter|unable to find definition|can't evaluate|is not available", re.I | re.M)
 
 
 def options(description):
@@ -116,16 +116,11 @@ def prepare(bench, label, corner_header, netlist, edit=None, root=RESULTS):
 
 
 def run(folder):
-    """Run one deck, keep its log, and stop on any ngspice error or a non-zero exit."""
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(done.stdout)
-    found = ERRORS.search(done.stdout)
-    if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
-        raise SystemExit(f"ngspice failed in {folder}: {reason}")
-    return done.stdout
+    """Run the deck of one run folder and return its log, kept as run.log."""
+    try:
+        return run_ngspice(Path(folder) / "deck.sp", Path(folder) / "run.log")
+    except NgspiceError as error:
+        raise SystemExit(str(error)) from None
 
 
 def run_all(folders, jobs=2):

@@ -24,6 +24,7 @@ def step(log):
     code_10, code_50, code_90 = (crossing(codes, capacitance, low + share * (high - low)) for share in (0.1, 0.5, 0.9))
     midpoint = np.interp(code_50, codes, control)
     return {"code_10": code_10, "code_90": code_90, "code_50": code_50, "midpoint": midpoint,
+            "foot": np.interp(code_10, codes, control), "top": np.interp(code_90, codes, control),
             "vrf": bias[len(bias) // 2], "c_low": low, "c_high": high}
 
 

@@ -28,14 +28,12 @@ Vb4 b4 0 {vdd}
 Xdac_a a0 a1 a2 a3 a4 va vref 0 dac5
 Xdac_b b0 b1 b2 b3 b4 vb vref 0 dac5
 Xbias vref vrf 0 rf_bias
-Xload n1 n2 0 va vb sw vrf 0 load
+Xload n1 n1 n2 0 va vb sw vrf 0 load
 
 * band switch off, with its secondary shorted to vss through the s port
 Vsw sw 0 0
 
-* RF nodes fed from vrf as the coupler's 2 kOhm feeds do
-XRfeed_n1 vrf n1 0 rppd w=1u l=7.4u b=0
-XRfeed_n2 vrf n2 0 rppd w=1u l=7.4u b=0
+* Cin and Cpi shorted, so the probe sees the C1 bank with its feed alone
 
 * 1 A test current into n1, so v(n1) reads as the impedance
 Iprobe 0 n1 dc 0 ac 1
@@ -66,7 +64,7 @@ while code < codes
   op
   let control = v(va)
   let bias = v(vrf)
-  let gate = v(xload.ga)
+  let gate = v(n1)
   destroy all
 
   ac lin 1 $&carrier $&carrier

@@ -33,16 +33,16 @@ Xdac_a a0 a1 a2 a3 a4 va vref 0 dac5
 Xdac_b b0 b1 b2 b3 b4 vb vref 0 dac5
 Xdriver band sw vdd 0 band_driver
 Xbias vref vrf 0 rf_bias
-Xtransformer n1 n2 s 0 switch_transformer
-Xload n1 n2 s va vb sw vrf 0 load
+Xtransformer n1 p2 s 0 switch_transformer
+Xload rf n1 p2 s va vb sw vrf 0 load
 
-* n1 fed from vrf as the coupler's 2 kOhm feed does
-XRfeed vrf n1 0 rppd w=1u l=7.4u b=0
+* rf fed from vrf as the coupler's 2 kOhm feed does
+XRfeed vrf rf 0 rppd w=1u l=7.4u b=0
 
-* 50-ohm port behind a 1 nF block, 6 mOhm at 28 GHz, so that n1 keeps its bias
+* 50-ohm port behind a 1 nF block, 6 mOhm at 28 GHz, so that rf keeps its bias
 Vport source 0 dc 0 ac 1
 Rport source port 50
-Cblock port n1 1n
+Cblock port rf 1n
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rfmeas import loss_figures, phase_error_at, raw_to_touchstone  # noqa: E402
+from rfmeas import loss_figures, phase_error_at, raw_to_touchstone, search_conditions  # noqa: E402
 from rfmeas.channel import (BAND_BIT, LOGIC_HIGH, PORTS, STATES, alter_codes, code_sources, includes,  # noqa: E402
                             run_ngspice, signoff_inputs, standalone_inputs)
 from rfmeas.search import search_table, write_table  # noqa: E402
@@ -51,9 +51,17 @@ def main():
         header_text, cells, folder = signoff_inputs()
     bands = options.band or ["n261", "n260"]
 
+    # corner and code pairs
+    conditions = search_conditions(header_text)
+    print(f"corner {options.corner or 'of the sign-off header'}: process {conditions['process']}, "
+          f"vdd {conditions['vdd']:g} V, {conditions['temp']:g} C")
+    print("table entries are code_a/code_b: code_a drives the C1 banks and code_b the C2 banks, "
+          "both 5-bit DAC codes from 0 to 31")
+
     # table at 1.2 V and 27 C
     table = search_table(header_text, cells, folder / "search", bands=bands)
-    write_table(table, folder / "table.txt")
+    for band in bands:
+        write_table(table, folder / f"table_{band}.txt", bands=[band])
 
     # the shifter at the corner
     header = folder / "corner_header.spice"

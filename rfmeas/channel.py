@@ -1,10 +1,10 @@
 """Deck pieces shared by the channel benches: code inputs, ngspice runs, corner headers."""
 
 import os
-import re
-import subprocess
 import tomllib
 from pathlib import Path
+
+from .runner import run_ngspice  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "rigduo.spice"
@@ -14,9 +14,6 @@ STATES = 16
 BAND_BIT = {"n261": 0, "n260": 1}
 CODE_BITS = 5
 LOGIC_HIGH = 1.2
-
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                        r"unable to open|could not find|singular matrix|measure .* failed", re.IGNORECASE | re.MULTILINE)
 
 # RF ports, code inputs and the top instance
 PORTS = """Vdd vdd 0 {vdd}
@@ -43,21 +40,6 @@ def alter_codes(code_a, code_b, high=LOGIC_HIGH):
 
 def includes(header, cells):
     return f'.include "{Path(header).resolve()}"\n.include "{Path(cells).resolve()}"\n.include "{TOP}"\n'
-
-
-def run_ngspice(deck_path, log_path=None):
-    """Run a deck in its own folder; raise on any error line or a non-zero exit."""
-    deck_path = Path(deck_path)
-    log_path = Path(log_path or deck_path.with_suffix(".log"))
-    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log_path.write_text(text)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {done.returncode}; see {log_path}")
-    found = ERROR_LINE.search(text)
-    if found:
-        raise RuntimeError(f"ngspice: '{found.group(0).strip()}' in {log_path}")
-    return text
 
 
 def signoff_inputs():

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .channel import BAND_BIT, LOGIC_HIGH, PORTS, TOP, code_sources, includes, run_ngspice
+from .channel import BAND_BIT, LOGIC_HIGH, PORTS, code_sources, includes
+from .runner import run_ngspice
 from .figures import BANDS, STATE_STEP_DEG, STATES, wrap180
 from .header import search_conditions, search_header
 
@@ -21,7 +22,14 @@ LOSS_MARGIN_DB = 2.3
 DEG_PER_DB = 1.0
 NEAR_TIE_DEG = 0.5
 REFINE_PASSES = 4
-CANDIDATES = 24
+CANDIDATES = 40
+
+# Band-edge RMS errors count at half the weight of the centre's, so the held table does not
+# trade the judged centre for the edges.
+EDGE_WEIGHT = 0.5
+
+# Steeper pairs turn DAC offsets, bias drift and the settling tail into phase error.
+SLOPE_CAP_DEG_PER_V = 1000.0
 
 DECK = """* Rigduo table search, {band}
 {includes}
@@ -124,26 +132,40 @@ def phase_slope(phase):
     return np.maximum(*slopes)
 
 
-def _score(phases, losses):
-    errors = wrap180(phases - phases[0] - STATE_STEP_DEG * np.arange(STATES))
-    errors = errors - errors.mean()
+def _score(phases, losses, centre):
+    """(weighted RMS error, centre RMS error, loss deviation) of a set; phases and losses are
+    [state, judged frequency], each frequency taken relative to state 0 with its mean removed."""
+    errors = wrap180(phases - phases[0] - STATE_STEP_DEG * np.arange(STATES)[:, None])
+    errors = errors - errors.mean(axis=0)
+    rms = np.sqrt(np.mean(errors ** 2, axis=0))
+    edges = np.delete(rms, centre)
+    weighted = np.sqrt(rms[centre] ** 2 + EDGE_WEIGHT * np.mean(edges ** 2)) if edges.size else rms[centre]
     deviation = np.abs(losses - losses.mean(axis=0)).max()
-    return float(np.sqrt(np.mean(errors ** 2))), float(deviation)
+    return float(weighted), float(rms[centre]), float(deviation)
 
 
-def choose_states(frequencies, s, band):
+def choose_states(frequencies, s, band, slope_cap=SLOPE_CAP_DEG_PER_V):
     """16 code pairs (state order) for one band.
 
-    Each state k aims at phase0 + k x 22.5 degrees at the band centre. A pair's cost is its
-    phase error plus DEG_PER_DB for each dB that its loss, at any judged frequency, lies
-    more than LOSS_MARGIN_DB from the set's mean there. We scan phase0 and the loss level,
-    refine one state at a time, and take the smallest phase slope among near ties.
+    Only pairs whose phase slope at the band centre is within slope_cap take part. State k
+    aims at phase0 + k x 22.5 degrees at every judged frequency of the band. A set's cost is
+    its weighted RMS error plus DEG_PER_DB for each dB that a state's loss, at any judged
+    frequency, lies more than LOSS_MARGIN_DB from the set's mean there. We scan phase0 and
+    the loss level at the centre, take the smallest slope among near ties, then refine one
+    state at a time against the whole cost.
     """
-    centre = int(np.argmin(np.abs(frequencies - CENTRES[band])))
-    phase = np.degrees(np.angle(s[:, :, centre, 1, 0]))
-    loss = -20 * np.log10(np.abs(s[:, :, _judged(frequencies, band), 1, 0]))
-    slope = phase_slope(phase).ravel()
-    phase, loss = phase.ravel(), loss.reshape(CODES * CODES, -1)
+    judged = _judged(frequencies, band)
+    centre_index = int(np.argmin(np.abs(frequencies - CENTRES[band])))
+    centre = judged.index(centre_index)
+    phase_all = np.degrees(np.angle(s[:, :, judged, 1, 0])).reshape(CODES * CODES, -1)
+    loss_all = -20 * np.log10(np.abs(s[:, :, judged, 1, 0])).reshape(CODES * CODES, -1)
+    slope_all = phase_slope(np.degrees(np.angle(s[:, :, centre_index, 1, 0]))).ravel()
+
+    allowed = np.flatnonzero(slope_all <= slope_cap)
+    if allowed.size < STATES:
+        raise ValueError(f"only {allowed.size} code pairs lie within the {slope_cap:g} deg/V slope cap")
+    phases, loss, slope = phase_all[allowed], loss_all[allowed], slope_all[allowed]
+    phase = phases[:, centre]
 
     def pick(target, level):
         deviation = np.maximum(0, np.abs(loss - level).max(axis=1) - LOSS_MARGIN_DB)
@@ -152,8 +174,8 @@ def choose_states(frequencies, s, band):
         return int(near[np.argmin(slope[near])])
 
     def total(picks):
-        rms, deviation = _score(phase[picks], loss[picks])
-        return rms + DEG_PER_DB * max(0.0, deviation - LOSS_MARGIN_DB), rms, deviation
+        weighted, _, deviation = _score(phases[picks], loss[picks], centre)
+        return weighted + DEG_PER_DB * max(0.0, deviation - LOSS_MARGIN_DB)
 
     best = None
     lowest = loss.mean(axis=1).min()
@@ -163,25 +185,35 @@ def choose_states(frequencies, s, band):
             # one more pass against the set's own mean loss at each frequency
             level_set = loss[picks].mean(axis=0)
             picks = [pick(offset + k * STATE_STEP_DEG, level_set) for k in range(STATES)]
-            result = total(picks)
-            if best is None or result[0] < best[0][0]:
-                best = (result, picks)
+            score = total(picks)
+            if best is None or score < best[0]:
+                best = (score, picks)
 
-    # state-by-state refinement
-    (score, _, _), picks = best
+    # state-by-state refinement on the whole cost
+    score, picks = best
     for _ in range(REFINE_PASSES):
         improved = False
         for k in range(STATES):
-            target = phase[picks[0]] + k * STATE_STEP_DEG if k else None
-            order = np.argsort(np.abs(wrap180(phase - target))) if k else np.arange(CODES * CODES)
-            for candidate in order[:CANDIDATES] if k else order:
+            if k:
+                miss = np.abs(wrap180(phases - phases[picks[0]] - k * STATE_STEP_DEG)).mean(axis=1)
+                order = np.argsort(miss)[:CANDIDATES]
+            else:
+                order = np.arange(len(allowed))
+            for candidate in order:
                 trial = picks[:k] + [int(candidate)] + picks[k + 1:]
-                result = total(trial)
-                if result[0] < score - 1e-9:
-                    score, picks, improved = result[0], trial, True
+                trial_score = total(trial)
+                if trial_score < score - 1e-9:
+                    score, picks, improved = trial_score, trial, True
         if not improved:
             break
-    return [divmod(index, CODES) for index in picks]
+    return [divmod(int(allowed[index]), CODES) for index in picks]
+
+
+def state_slopes(frequencies, s, band, states):
+    """Phase slope (deg/V) at the band centre of each chosen pair, from the search grid."""
+    centre = int(np.argmin(np.abs(frequencies - CENTRES[band])))
+    slope = phase_slope(np.degrees(np.angle(s[:, :, centre, 1, 0])))
+    return [float(slope[a, b]) for a, b in states]
 
 
 def search_band(band, header_path, cells_path, folder):
@@ -194,7 +226,11 @@ def search_band(band, header_path, cells_path, folder):
     run_ngspice(deck, folder / f"search_{band}.log")
     points = int(SWEEPS[band].split()[2])
     frequencies, s = read_grid(folder / raw, points)
-    return choose_states(frequencies, s, band), frequencies, s
+    states = choose_states(frequencies, s, band)
+    slopes = state_slopes(frequencies, s, band, states)
+    print(f"{band} search: code_a/code_b (slope deg/V) " +
+          " ".join(f"{a}/{b} ({slope:.0f})" for (a, b), slope in zip(states, slopes)))
+    return states, frequencies, s
 
 
 def write_search_header(header_text, folder, nominal=False):
@@ -220,7 +256,10 @@ def search_table(header_text, cells_path, folder, nominal=False, bands=("n261", 
     return table
 
 
-def write_table(table, path):
-    lines = ["* state table: entry = band x 16 + state, written by rfmeas.search"]
-    lines += [f"* {index:2d} {a:2d} {b:2d}" for index, (a, b) in enumerate(table)]
+def write_table(table, path, bands=("n261", "n260")):
+    """The searched entries of a table, one band or both, as comment lines."""
+    lines = ["* state table: entry = band x 16 + state, code_a code_b, written by rfmeas.search"]
+    for band in bands:
+        first = BAND_BIT[band] * STATES
+        lines += [f"* {index:2d} {a:2d} {b:2d}" for index, (a, b) in enumerate(table[first:first + STATES], first)]
     Path(path).write_text("\n".join(lines) + "\n")

@@ -18,11 +18,11 @@ Rp_b ib b2 {lw/1.979e-13}
 K_ab L_a L_b {k}
 .ends hybrid_coils
 
-* Switched-inductor transformer: primary 180 pH (p1 to p2), secondary 250 pH (s1 to s2), k = 0.35.
-* With the secondary shorted the primary looks like about 160 pH at 39 GHz; open, the switch's
-* Coff resonates the secondary near 52 GHz and lifts the primary to about 190 pH at 28 GHz.
+* Switched-inductor transformer: primary 390 pH (p1 to p2), secondary 477 pH (s1 to s2), k = 0.513.
+* With the secondary shorted the primary looks like about 290 pH; open, the switch's Coff leaves
+* it near 390 pH. The coupling was tuned with the loads for the widest reflection disc in both bands.
 .subckt switch_transformer p1 p2 s1 s2
-.param lp=180p ls=250p k=0.35
+.param lp=390p ls=477p k=0.513
 Rs_p p1 ip {8.530e9*lp}
 L_p ip p2 {lp}
 Rp_p ip p2 {lp/1.979e-13}

@@ -3,10 +3,10 @@
 .include load_pair.spice
 
 .subckt rigduo rf_in rf_out a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 band vdd vref vss
-Xcoupler rf_in rf_out n1a n1b vrf vss coupler
-Xtransformer_a n1a n2a sa vss switch_transformer
-Xtransformer_b n1b n2b sb vss switch_transformer
-Xpair n1a n2a sa n1b n2b sb va vb sw vrf vref vss load_pair
+Xcoupler rf_in rf_out ta tb vrf vss coupler
+Xtransformer_a n1a p2a sa vss switch_transformer
+Xtransformer_b n1b p2b sb vss switch_transformer
+Xpair ta n1a p2a sa tb n1b p2b sb va vb sw vrf vref vss load_pair
 
 Xdac_a a0 a1 a2 a3 a4 va vref vss dac5
 Xdac_b b0 b1 b2 b3 b4 vb vref vss dac5

@@ -88,3 +88,37 @@ def test_short_grid_fails(tmp_path):
 def test_missing_grid_fails(tmp_path):
     with pytest.raises(OSError):
         read_grid(tmp_path / "absent.txt", 1)
+
+
+def test_steep_nearest_pair_is_passed_over():
+    codes_a, codes_b = np.meshgrid(np.arange(CODES), np.arange(CODES), indexing="ij")
+    # exact phases on a steep ridge at b = 5 (45 deg per step, 1200 deg/V across b),
+    # and the same phases 2 degrees off on a shallow plain elsewhere
+    phase = 22.5 * (codes_a % 16) + 2.0
+    phase = np.where(codes_b == 5, 22.5 * (codes_a % 16), phase)
+    phase = phase + np.where(np.abs(codes_b - 5) <= 1, 45.0 * (codes_b - 5), 0.0)
+    states = choose_states(FREQUENCIES, grid(phase), "n260")
+
+    slopes = phase_slope(phase)
+    assert all(slopes[a, b] <= 1000.0 for a, b in states)
+    assert all(abs(b - 5) > 1 for _, b in states)
+
+
+def test_too_few_pairs_under_the_cap_fail():
+    codes_a, codes_b = np.meshgrid(np.arange(CODES), np.arange(CODES), indexing="ij")
+    with pytest.raises(ValueError):
+        choose_states(FREQUENCIES, grid(60.0 * codes_a + 60.0 * codes_b), "n260")
+
+
+def test_band_edges_weigh_in():
+    codes_a, codes_b = np.meshgrid(np.arange(CODES), np.arange(CODES), indexing="ij")
+    # two copies of every centre phase: a > 15 keeps its step at every frequency, while
+    # a < 16 leaves it by 5 degrees per GHz from the centre, in alternate directions
+    phase = 22.5 * (codes_a % 16)
+    s = grid(phase)
+    sign = np.where(codes_a % 2, 1.0, -1.0) * (codes_a < 16)
+    offset = 5.0 * sign[:, :, None] * (FREQUENCIES - FREQUENCIES[CENTRE])[None, None, :] / 1e9
+    s[..., 1, 0] *= np.exp(1j * np.radians(offset))
+    states = choose_states(FREQUENCIES, s, "n260")
+
+    assert all(a >= 16 for a, _ in states)
