@@ -16,9 +16,9 @@ export PDK := ihp-sg13g2
 # a failed recipe must not leave its target behind for the next run to trust
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists venv logic tables sparams beam blocks lut pex datasheet test signoff clean kit
+.PHONY: all netlists venv logic tables layout sparams beam blocks lut pex datasheet test signoff clean kit
 
-all: netlists logic tables
+all: netlists logic tables layout
 
 # every rule that reads the kit waits on this check
 kit:
@@ -95,7 +95,19 @@ test: build/venv/.done
 signoff: all | kit
 	signoff run signoff/rigduo.toml
 
-lut pex datasheet:
+# load_pair drawn in Magic, and its 39 GHz states on the extraction
+build/mag/load_pair.gds: mag/load_pair.tcl | kit
+	mkdir -p build/mag
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc mag/load_pair.tcl \
+		< /dev/null > build/mag/load_pair.log 2>&1
+	if grep -q '^Error' build/mag/load_pair.log || ! test -s $@; then cat build/mag/load_pair.log; rm -f $@; exit 1; fi
+
+layout: build/mag/load_pair.gds
+
+pex: build/mag/load_pair.gds $(NETLISTS) build/venv/.done | kit
+	$(PYTHON) benches/pex.py
+
+lut datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 2
 

@@ -27,6 +27,7 @@ def main():
     logs = blockbench.run_all([*steps, loop], 1)
 
     steps = {temp: cv_step.step(log) for temp, log in zip(TEMPERATURES, logs)}
+    point = bias_loop.operating_point(logs[-1])
     middle = {temp: one["midpoint"] for temp, one in steps.items()}
     for temp, one in steps.items():
         print(f"step at {temp} C: 10% {1e3 * one['foot']:.1f} mV, midpoint {1e3 * one['midpoint']:.1f} mV, "
@@ -36,9 +37,13 @@ def main():
         print(f"{name} point shift at -40 C and 85 C: {moved[0]:+.1f} mV, {moved[1]:+.1f} mV")
     shift = max(abs(middle[temp] - middle[27]) for temp in (-40, 85))
     gain, unity, phase_margin = bias_loop.margin(loop)
-    print(f"loop gain {gain:.1f} dB, unity gain at {unity / 1e6:.1f} MHz")
+    print(f"vrf {1e3 * point['vrf']:.1f} mV, sink Vds {1e3 * point['sink_vds']:.1f} mV against Vdsat "
+          f"{1e3 * point['sink_vdsat']:.1f} mV, unity gain at {unity / 1e6:.1f} MHz")
     print(f"midpoint_shift_mv = {1e3 * shift:.3f}")
     print(f"phase_margin_deg = {phase_margin:.2f}")
+    print(f"loop_gain_db = {gain:.2f}")
+    print(f"sink_margin_mv = {1e3 * (point['sink_vds'] - point['sink_vdsat']):.1f}")
+    print(f"vref_minus_vrf_mv = {1e3 * (point['vref'] - point['vrf']):.1f}")
 
 
 if __name__ == "__main__":

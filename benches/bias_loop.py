@@ -13,20 +13,30 @@ CORNERS = ("typ", "ss_cold", "ff_hot")
 def open_loop(cells):
     """rf_bias with the sink's gate moved onto x_loop, behind the injection sources.
 
-    The sink is the NMOS from vrf to vss; its gate is the follower's high-impedance node."""
+    The sink is the thick-oxide NMOS from vrf to vss; its gate is the follower's high-impedance
+    node. It is renamed Xsink, which the deck probes for its saturation voltage."""
     text = re.sub(r"\n\+", " ", cells)
     block = blockbench.subcircuit(text, "rf_bias")
     lines = block.split("\n")
     sinks = [k for k, line in enumerate(lines)
-             if re.match(r"(?i)x\S*\s+vrf\s+\S+\s+vss\s+\S+\s+sg13_lv_nmos\b", line)]
+             if re.match(r"(?i)x\S*\s+vrf\s+\S+\s+vss\s+\S+\s+sg13_hv_nmos\b", line)]
     if len(sinks) != 1:
-        raise SystemExit(f"expected one NMOS from vrf to vss in rf_bias, found {len(sinks)}")
+        raise SystemExit(f"expected one sg13_hv_nmos from vrf to vss in rf_bias, found {len(sinks)}")
+    if any(re.match(r"(?i)xsink\s", line) for line in lines):
+        raise SystemExit("rf_bias already has an instance named Xsink")
     words = lines[sinks[0]].split()
     gate = words[2]
+    words[0] = "Xsink"
     words[2] = "x_loop"
     lines[sinks[0]] = " ".join(words)
     lines[-1:-1] = [f"Vloop x_loop {gate} dc 0 ac {{loop_voltage}}", "Iloop 0 x_loop dc 0 ac {loop_current}"]
     return text.replace(block, "\n".join(lines))
+
+
+def operating_point(log):
+    """vrf, vref and the sink's drain and saturation voltages that the deck printed, in volts."""
+    vrf, vref, sink_vds, sink_vdsat = blockbench.points(log, 4)[0]
+    return {"vrf": vrf, "vref": vref, "sink_vds": sink_vds, "sink_vdsat": sink_vdsat}
 
 
 def read_complex(path):
@@ -69,13 +79,15 @@ def main():
                for name in CORNERS]
     logs = blockbench.run_all(folders, arguments.jobs)
 
-    lines = ["corner   dc_gain_db  unity_gain_mhz  phase_margin_deg  vrf_op_mv  vrf_end_mv  settle_1mv_ns"]
+    lines = ["corner   dc_gain_db  unity_gain_mhz  phase_margin_deg  vrf_op_mv  sink_margin_mv  vrf_end_mv  "
+             "settle_1mv_ns"]
     for name, folder, log in zip(CORNERS, folders, logs):
-        vrf_op = blockbench.points(log, 1)[0][0]
+        point = operating_point(log)
         gain, unity, phase_margin = margin(folder)
-        vrf_end, settled = startup(folder, vrf_op)
-        lines.append(f"{name:<8} {gain:11.1f} {unity / 1e6:15.1f} {phase_margin:17.1f} {1e3 * vrf_op:10.1f} "
-                     f"{1e3 * vrf_end:11.1f} {1e9 * settled:14.0f}")
+        vrf_end, settled = startup(folder, point["vrf"])
+        sink_margin = point["sink_vds"] - point["sink_vdsat"]
+        lines.append(f"{name:<8} {gain:11.1f} {unity / 1e6:15.1f} {phase_margin:17.1f} {1e3 * point['vrf']:10.1f} "
+                     f"{1e3 * sink_margin:15.1f} {1e3 * vrf_end:11.1f} {1e9 * settled:14.0f}")
     lines += ["", "vref ramps from 0 in 1 us; settle_1mv_ns counts from the start of the ramp.",
               f"cpu_seconds = {blockbench.cpu_seconds():.1f}"]
     blockbench.write_table("bias_loop", lines)

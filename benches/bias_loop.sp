@@ -1,5 +1,6 @@
 Loop gain and start-up of the vrf follower inside the whole top, DACs at code 16
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/netlist/coupler.spice
@@ -13,7 +14,8 @@ Loop gain and start-up of the vrf follower inside the whole top, DACs at code 16
 .option method=gear reltol=1e-4
 
 * Middlebrook injection at the sink's gate. bias_loop.py moves that gate onto x_loop in its copy
-* of rf_bias and adds Vloop (plus side on x_loop) and Iloop (into x_loop), both 0 at DC.
+* of rf_bias, names the sink Xsink and adds Vloop (plus side on x_loop) and Iloop (into x_loop),
+* both 0 at DC.
 .param loop_voltage=1 loop_current=0
 
 * supplies; vref ramps from 0 to its level in 1 us for the start-up run
@@ -44,10 +46,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* operating point
+* operating point and the sink's saturation voltage
 op
 let vrf_op = v(xdut.vrf)
-echo "point $&vrf_op"
+let vref_op = v(vref)
+let sink_vds = @n.xdut.xpair.xbias.xsink.nsg13_hv_nmos[vds]
+let sink_vdsat = @n.xdut.xpair.xbias.xsink.nsg13_hv_nmos[vdss]
+echo "point $&vrf_op $&vref_op $&sink_vds $&sink_vdsat"
 
 * voltage injection
 ac dec 20 1e3 1e11

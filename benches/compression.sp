@@ -1,5 +1,6 @@
 Rigduo input 1 dB compression at 39 GHz over the n260 states
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/netlist/coupler.spice
@@ -89,9 +90,12 @@ let tmax = period/40
 * sweep grid in dBm
 let pmin = -10
 let pmax = 15
+let screen = 3
 let states = 16
+let worst_count = 3
 let p1db = vector(states)
 let gain_small = vector(states)
+let screened = vector(states)
 
 * Scalars set inside a run's plot must already exist here, or they vanish with that plot.
 let points = 0
@@ -99,18 +103,16 @@ let in_phase = 0
 let quadrature = 0
 let gain = 0
 let compression = 0
+let amplitude_in = 0
 
 * Every run starts from reset. Without it, a transient after another one began from an operating
 * point with vrf near 11 V and moved the gain by more than 1 dB.
 
-* We only simulate the grid points that a search needs, because one 2 ns run of the whole
-* top costs several CPU seconds. Each state starts next to the previous state's 1 dB point
-* and widens its steps until the point is bracketed, then halves the bracket down to 1 dB.
-let start = 3
+* One 2 ns run of the whole top costs several CPU seconds with the RF device model, so every
+* state is screened at the small-signal drive and at the stretch target, and only the states
+* that compress most there get the full search for their 1 dB point.
 let state = 0
 while state < states
-
-  * DAC codes
   if state < 10
     let code_a = code_a_s0$&state
     let code_b = code_b_s0$&state
@@ -121,14 +123,72 @@ while state < states
   alterparam code_a = $&code_a
   alterparam code_b = $&code_b
 
-  * search state
+  let level = 0
+  while level < 2
+    if level = 0
+      let power = pmin
+    else
+      let power = screen
+    end
+    let amplitude_in = sqrt(8*50*1e-3*10^(power/10))
+    alterparam drive = $&amplitude_in
+    reset
+    tran $&tstep $&tstop $&tstart $&tmax
+    linearize v(rf_out)
+    let points = length(time)
+    let vout = v(rf_out)[0,points-2]
+    let phase = 2*pi*frequency*time[0,points-2]
+    let in_phase = 2*mean(vout*cos(phase))
+    let quadrature = 2*mean(vout*sin(phase))
+    let gain = 20*log10(sqrt(in_phase^2 + quadrature^2)/amplitude_in)
+    destroy all
+    if level = 0
+      let gain_small[state] = gain
+    else
+      let screened[state] = gain_small[state] - gain
+    end
+    let level = level + 1
+  end
+  let small = gain_small[state]
+  let squeeze = screened[state]
+  echo "state $&state codes $&code_a $&code_b small-signal gain $&small dB, compression at $&screen dBm $&squeeze dB"
+  let p1db[state] = pmax
+  let state = state + 1
+end
+
+* full search on the worst states, from the screen point
+let pass = 0
+while pass < worst_count
+  let state = 0
+  let chosen = -1
+  let most = -1e9
+  while state < states
+    if screened[state] > most
+      let most = screened[state]
+      let chosen = state
+    end
+    let state = state + 1
+  end
+  let screened[chosen] = -1e9
+  let state = chosen
+
+  if state < 10
+    let code_a = code_a_s0$&state
+    let code_b = code_b_s0$&state
+  else
+    let code_a = code_a_s$&state
+    let code_b = code_b_s$&state
+  end
+  alterparam code_a = $&code_a
+  alterparam code_b = $&code_b
+
   let low = pmin
   let low_compression = 0
   let high = pmax + 1
   let high_compression = 0
   let step_up = 1
   let step_down = 1
-  let power = pmin
+  let power = screen
   let runs = 0
   let searching = 1
 
@@ -150,47 +210,42 @@ while state < states
     destroy all
 
     * bracket update
-    if runs = 1
-      let gain_small[state] = gain
-      let power = start
+    let compression = gain_small[state] - gain
+    if compression < 1
+      let low = power
+      let low_compression = compression
     else
-      let compression = gain_small[state] - gain
-      if compression < 1
-        let low = power
-        let low_compression = compression
-      else
-        let high = power
-        let high_compression = compression
-      end
+      let high = power
+      let high_compression = compression
+    end
 
-      if high - low <= 1
-        let searching = 0
+    if high - low <= 1
+      let searching = 0
+    else
+      if high > pmax
+        if low >= pmax
+          let searching = 0
+        else
+          let power = low + step_up
+          let step_up = 2*step_up
+          if power > pmax
+            let power = pmax
+          end
+        end
       else
-        if high > pmax
-          if low >= pmax
-            let searching = 0
-          else
-            let power = low + step_up
-            let step_up = 2*step_up
-            if power > pmax
-              let power = pmax
-            end
+        if low = pmin
+          let power = high - step_down
+          let step_down = 2*step_down
+          if power <= pmin
+            let power = pmin + 1
           end
         else
-          if low = pmin
-            let power = high - step_down
-            let step_down = 2*step_down
-            if power <= pmin
-              let power = pmin + 1
-            end
-          else
-            let power = floor((low + high)/2)
-          end
+          let power = floor((low + high)/2)
         end
       end
     end
 
-    if runs >= 12
+    if runs >= 10
       let searching = 0
     end
   end
@@ -204,21 +259,14 @@ while state < states
     end
     let p1db[state] = low + (1 - low_compression)/(high_compression - low_compression)
   end
-  let start = floor(p1db[state] + 0.5)
-  if start > pmax
-    let start = pmax
-  end
-  if start <= pmin
-    let start = pmin + 1
-  end
 
   let result = p1db[state]
-  let small = gain_small[state]
-  echo "state $&state codes $&code_a $&code_b small-signal gain $&small dB, 1 dB point $&result dBm, $&runs runs"
-  let state = state + 1
+  echo "state $&state codes $&code_a $&code_b 1 dB point $&result dBm, $&runs runs"
+  let pass = pass + 1
 end
 
-* A state that is still under 1 dB at +15 dBm is reported as 15, so the figure is then a lower bound.
+* A state that is still under 1 dB at +15 dBm is reported as 15, so the figure is then a lower
+* bound. States outside the worst three by the screen are taken at pmax.
 let p1db_in_dbm = vecmin(p1db)
 echo "p1db_in_dbm = $&p1db_in_dbm"
 .endc

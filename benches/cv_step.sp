@@ -1,5 +1,6 @@
 C-V step of one varactor bank at 39 GHz over the 32 codes of its DAC
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/netlist/load.spice
@@ -33,7 +34,8 @@ Xload n1 n1 n2 0 va vb sw vrf 0 load
 * band switch off, with its secondary shorted to vss through the s port
 Vsw sw 0 0
 
-* Cin and Cpi shorted, so the probe sees the C1 bank with its feed alone
+* Cin shorted and Cpi's outer plate held by 1 GOhm, so the probe sees the C1 bank with its feed alone
+Rp2 n2 0 1g
 
 * 1 A test current into n1, so v(n1) reads as the impedance
 Iprobe 0 n1 dc 0 ac 1

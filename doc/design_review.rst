@@ -125,3 +125,137 @@ Second review
      - Typical carried as 4.5 degrees and temperature as 7.5. The tap of vm mixes in a diode
        voltage, so the step holds within 3 mV from -40 to 85 C.
      - bias_tracking (at most 6 mV) at every corner; C-V step bench in ``make blocks``
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed after it landed: its netlists, benches and measurement code were read,
+single benches were rerun, and the loads were probed with the kit's RF device model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The varactors and the band switch used the quasi-static MOS model (rfmode=0), which
+       shows a 0.45 um varactor with a Q near 25 at 39 GHz where the RF model gives 1.4 to 2.6.
+       Under the RF model the first cut's load covered only 60 to 70 degrees.
+     - serious
+     - Every MOS device on the RF path is sg13_lv_rf_nmos (rfmode=1), built of m copies of
+       one- or two-finger cells. The loads were designed again on it: gates on the pi nodes,
+       channels on vrf, L = 0.25 um.
+     - ``make blocks`` unit-cell bench (Q and C over L, both rfmodes, four arrangements);
+       every RF row at five corners
+   * - C2
+     - Under the RF model the capacitance ratio falls to 2 to 3, and the pi network covers
+       360 degrees only near its resonances, so the probes reached about 17 dB of loss.
+     - serious
+     - None that eases a limit. The loads are sized for the widest reflection disc around
+       the coupler's leakage point in both bands, and the attempts on the loss rows are
+       recorded in the design notes.
+     - loss_mean and loss_spread at every corner (not met, listed as open)
+   * - C3
+     - sigma(vrf) was 1.17 mV against 0.5 mV and the DAC output sigma 1.08 to 1.24 mV
+       against 0.8 mV.
+     - serious
+     - Tap resistors 2 um wide, diode 40 um x 2 um, DAC units 2 um x 30.6 um (0.53 mV in a
+       200-sample run of the ladder).
+     - mismatch_phase and mismatch_gain rows; sensitivity table in the design notes
+   * - C4
+     - The slope rule acted only among near ties, so five states sat above the slope cap.
+     - serious
+     - A hard cap of 1000 deg/V in every pass of the search; the chosen slopes are printed
+       beside the table.
+     - tests/test_search.py (a steep pair that is the nearest phase, too few pairs under the
+       cap); the search line of every sparams log
+   * - C5
+     - Held states at the foot of the C-V step lost 4 to 8 dB more at ss_hot.
+     - serious
+     - The bias bench prints the 10% and 90% points of the step over temperature beside its
+       midpoint. The search does not yet keep both banks off the foot.
+     - bias bench output; loss rows at ss_hot (open)
+   * - C6
+     - The settling tail sat on vrf through the vm node, not on vb.
+     - serious
+     - The beam bench prints the va, vb and vrf tails of each step beside its settling figure.
+     - settling_39g with the tails of its own step
+   * - C7
+     - The flipped follower's sink ran in triode, so the loop's DC gain was only 1.5 to 2.2.
+     - moderate
+     - The sink is sized to stay saturated at every corner, and the bias bench prints the
+       loop's DC gain beside its phase margin.
+     - bias bench at every corner
+   * - C8
+     - The search aimed at 39 GHz alone and left 17.5 degrees RMS at 37 GHz.
+     - moderate
+     - The search weighs the RMS error at every judged frequency of the band, the band edges
+       at half the weight of the centre.
+     - tests/test_search.py (band edges weigh in)
+   * - C9
+     - A failed netlist build left a netlist that make reused; one band's table overwrote the
+       other's; sparams ran n260 only and printed neither conditions nor column meanings.
+     - minor
+     - .DELETE_ON_ERROR and part files for the netlists, an early stop without the kit,
+       tables per band, conditions and code-pair meaning printed, both bands by default.
+     - tests/test_make.py (a build without PDK_ROOT fails with the reason and leaves no
+       netlist)
+   * - C10
+     - The leaf sheets were written by a Python script, and four ngspice runners used three
+       error patterns.
+     - minor
+     - The sheets are the source on the kit's own symbols; one runner with one list of
+       error patterns serves every bench.
+     - the leaves netlisted by xschem in CI; tests/test_runner.py; the fault patch applies to
+       the band driver's sheet
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A bypass on the control node sits in series with the varactor and costs ratio,
+       settling and power at once.
+     - serious
+     - No bypass on any control node. The gates sit on the pi nodes and the channels on vrf,
+       which is already a bypassed bias node. The control voltage reaches the pi nodes
+       through 2 kOhm feeds behind two series DC blocks per load (0.42 pF at the coupler,
+       0.7 pF in the pi), which sit in 50-ohm-level paths and cost little ratio.
+     - unit-cell bench (arrangement 4); settling_39g
+   * - G2
+     - With gates on the RF net at vrf near 1 V, rf_bias needs a PMOS source and a trim of
+       the opposite sign.
+     - serious
+     - Does not arise: the pi nodes carry the control voltage, not vrf, so vrf stays near
+       0.18 V and the first cut's follower and trim keep their sign.
+     - bias_tracking and bias_stability at every corner
+   * - G3
+     - Split half-banks and gates on the RF net do not combine without a cost.
+     - serious
+     - Not split. The slope cap of the search is enforced instead.
+     - mismatch and settling rows
+   * - G4
+     - m copies share one channel-length draw, so the mismatch row would flip between
+       schematic and layout.
+     - serious
+     - The mismatch bench writes every MOS instance of m copies as m instances of one, so
+       each drawn cell gets its own draw.
+     - tests/test_netlist.py; mismatch rows
+   * - G5
+     - NQS cells, drawn cells and transistor searches cost CI time.
+     - serious
+     - The corner benches keep identical cells merged in m; only the mismatch bench reads
+       them apart.
+     - CI wall time in the README

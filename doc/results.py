@@ -22,10 +22,12 @@ def limits():
 
 def table(values_csv, run_name):
     found = defaultdict(dict)
+    sources = defaultdict(set)
     with open(values_csv, newline="") as stream:
         for entry in csv.DictReader(stream):
             corner = entry["where"].split(",")[0].split()[0]
             found[entry["row"]].setdefault(corner, []).append(float(entry["value"]))
+            sources[entry["row"]].add(entry["netlist"])
     specs = limits()
 
     # mismatch rows fold into the worst state
@@ -35,10 +37,11 @@ def table(values_csv, run_name):
         key = f"mismatch_{match[1]}_worst_state" if match else name
         for corner, numbers in by_corner.items():
             folded.setdefault(key, {}).setdefault(corner, []).extend(numbers)
+        sources[key] |= sources[name]
         specs.setdefault(key, specs[name] | {"name": key})
 
-    lines = [f"Figures of {run_name}, simulated from the schematic netlists (no layout is extracted yet).", "",
-             "| Row | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    lines = [f"Figures of {run_name}. Source says which netlist each row's bench simulated.", "",
+             "| Row | Limit | Source | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
     for name, by_corner in folded.items():
         spec = specs[name]
         limit = " ".join(part for part in (f"<= {spec['max']:g}" if "max" in spec else "",
@@ -53,7 +56,8 @@ def table(values_csv, run_name):
                 cells.append(f"{max(numbers):.3g}")
             else:
                 cells.append(f"{min(numbers):.3g}")
-        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + " |")
+        source = ", ".join(sorted(sources[name]))
+        lines.append(f"| {name} | {limit} | {source} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

@@ -2,7 +2,7 @@
 
 import re
 
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 COPIES = re.compile(r"(?<=\s)m=(\S+)")
 
 

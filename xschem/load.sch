@@ -18,15 +18,15 @@ C {devices/iopin.sym} -460 -640 0 0 {name=p3 lab=p2 sim_pinnumber=3}
 C {devices/iopin.sym} -460 -600 0 0 {name=p4 lab=s sim_pinnumber=4}
 C {sg13g2_pr/cap_cmim.sym} 0 -600 0 0 {name=Cin
 model=cap_cmim
-w=16.8u
-l=16.8u
+w=14.7u
+l=14.7u
 m=1
 spiceprefix=X}
 N 0 -630 0 -650 {}
 C {devices/lab_pin.sym} 0 -650 2 0 {name=l1 lab=rf}
 N 0 -570 0 -550 {}
 C {devices/lab_pin.sym} 0 -550 2 0 {name=l2 lab=n1}
-T {DC block, 0.42 pF, kept small} -40 -520 0 0 0.25 0.25 {}
+T {DC block, 0.32 pF, kept small} -40 -520 0 0 0.25 0.25 {}
 T {because va charges it} -40 -500 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=Rfeed_a
 w=1u
@@ -46,7 +46,7 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 -600 0 0 {name=MC1
 l=0.25u
 w=1u
 ng=1
-m=24
+m=28
 rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -89,7 +89,7 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 -600 0 0 {name=MC2
 l=0.25u
 w=1u
 ng=1
-m=54
+m=53
 rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X}
