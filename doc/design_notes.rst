@@ -1,123 +1,275 @@
 Design notes
 ============
 
-These notes record where the first cut of Rigduo had to depart from the Rigduo architecture
-document, and why. Each entry gives the failure as it was seen, its cause and the fix. A quoted
-figure names the run that made it: the bench, its corner and the commit it ran on.
+These notes record where Rigduo had to depart from its architecture document, and why. Each
+entry gives the failure as it was seen, its cause and the fix. A quoted figure names the run that
+made it: the bench, its corner and the commit it ran on, or the working state it ran on when no
+commit carried it.
 
-Varactor banks
---------------
+RF devices
+----------
 
-An anti-series pair of sg13_lv NMOS varactors with its channels at vrf and its body at vss has a
-capacitance ratio of 2.6 at L = 0.3 um, 3.6 at 0.45 um and 4.5 at 0.6 um (pairs of ten 2 um
-fingers at 39 GHz, typical, hand-run ngspice C-V sweeps). The minimum is mostly the source and
-drain junctions on the RF node, which do not scale with L, and the quality factor stays above 30
-at every L. We use L = 0.45 um, which matches the ratio of the reference design.
+The first cut simulated its varactors and band switch on sg13_lv_nmos with the default
+rfmode=0. That model is quasi-static, with no NQS, gate resistance or substrate network, and it
+showed a 0.45 um varactor with a Q near 25 at 39 GHz. Every MOS device on the RF path is now
+sg13_lv_rf_nmos (rfmode=1), built of m copies of one-finger cells (banks) or two-finger cells
+(switch), because the model's gate resistance and substrate network belong to each instance.
 
-The C-V step is steep. Its 10 to 90% span is six to nine DAC codes (``make blocks``, cv_step,
-commit c9fb121: codes 12.4 to 21.3 at typical), so each bank has few useful codes and the 1024
-code pairs leave gaps of up to 37 degrees on the circle (load_coverage, commit 66db19d: 323
-degrees covered at 28 and at 39 GHz, where the design review expected 360). The search still
-lands within 4 degrees RMS at typical because it combines two controls, but the gaps set the
-floor of the typical phase error.
+The unit-cell bench in ``make blocks`` (benches/unit_cell.py, typical, hand run on the working
+state of commit e9749de) gives one cell of 1 um x L at 28 and 39 GHz. At 39 GHz, mid-step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrangement
+     - L (um)
+     - Ratio
+     - Q, low C / mid / high C (rfmode=1)
+     - Mid-step Q, rfmode=0
+   * - 1: channel on the RF node, gate on a bypassed control node
+     - 0.13
+     - 1.84
+     - 6.2 / 4.2 / 5.2
+     - 39
+   * - 2: gate on the RF node, channel on a control node bypassed by 1.2 pF
+     - 0.13
+     - 1.96
+     - 16.1 / 6.5 / 9.1
+     - 26
+   * - 3: anti-series pair, gates out, channels on the control node
+     - 0.13
+     - 1.81
+     - 7.5 / 4.8 / 5.7
+     - 27
+   * - 4: gate on the RF node at the control voltage, channel on vrf
+     - 0.13
+     - 1.92
+     - 13.1 / 6.5 / 8.7
+     - 25
+   * - 4
+     - 0.2
+     - 2.53
+     - 8.9 / 3.8 / 6.8
+     - 30
+   * - 4
+     - 0.3
+     - 3.31
+     - 5.7 / 2.4 / 4.6
+     - 33
+
+The quasi-static model overstates Q three to ten times. Under the RF model the first cut's
+arrangement 1, whose drain and source junctions sit on the RF node, is the worst. We use
+arrangement 4. The gates sit on the pi nodes, which take their control voltage through 2 kOhm
+rppd feeds behind two series DC blocks per load (Cin at the coupler port, Cpi in series with the
+transformer's primary). The channels sit on vrf, which is a bypassed bias node already, so no
+control node carries a bypass. The DC blocks lie in paths of 50-ohm level, where they cost almost
+no tuning ratio. The relation between gate and channel is the first cut's (gate at the control
+voltage, channel at vrf), so rf_bias keeps its sign and its trim.
+
+Loads on the RF device
+----------------------
+
+With a ratio of 2 to 3 the pi network covers 360 degrees only near its resonances. The loads'
+reflections then reach every phase only because their losses pull the reflection circle around
+the origin. In the shifter the coupler's leakage from input to output adds to that, so the loads
+must surround the coupler's leakage point rather than the origin. We sized the loads with a
+nodal probe of one load, then of the whole RTPS core, then with the table search itself on the
+transistor-level channel at typical (scripts outside the repository; the figures below come from
+the sparams bench). The parameters were the two bank sizes, the two DC blocks, the transformer's
+primary, secondary and coupling, the coupler's centre and the varactor length.
+
+The attempts that follow are design changes, each with its own sparams figures. They are the
+records for the phase and loss rows that stay open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - Phase error 28 / 39 GHz (deg)
+     - Mean loss n261 / n260 (dB)
+     - Loss spread n261 / n260 (dB)
+   * - 1
+     - L 0.25 um, C1 24 cells, C2 54 cells, Cin 0.42 pF, Cpi 0.84 pF, transformer 390 pH /
+       477 pH, k 0.513, coupler at 33 GHz, no wiring on the pi nodes
+     - typ 42.1 / 4.29, ss_hot 42.2 / 13.1, ff_cold 41.6 / 8.9
+     - typ 17.8 / 16.6, ss_hot 19.9 / 18.3, ff_cold 15.1 / 14.8
+     - typ 3.1 / 2.9, ss_hot 3.9 / 7.3, ff_cold 3.2 / 3.8
+   * - 2
+     - C1 28 cells, C2 53 cells, Cin 0.32 pF, primary 310 pH, k 0.473, coupler recentred at
+       36.7 GHz, 20 fF of estimated wiring on each pi node
+     - typ 12.3 / 6.2, ff_cold 8.4 / 10.0, ff_hot 5.2 / 3.3
+     - typ 14.6 / 17.0, ff_cold 14.0 / 15.2, ff_hot 15.2 / 16.5
+     - typ 3.7 / 4.9, ff_cold 4.0 / 7.2, ff_hot 4.3 / 5.0
+   * - 3
+     - ATTEMPT3
+     - ATTEMPT3
+     - ATTEMPT3
+     - ATTEMPT3
+
+Attempt 1 ran as ``signoff sim signoff/rigduo.toml sparams --corner typ`` and as the stand-alone
+sparams bench at ss_hot and ff_cold, on the schematic of the working state before commit 815c45d.
+Attempt 2 ran as the stand-alone bench at every corner on the same schematic with the estimated
+wiring added to the built load netlist (ss_cold and ss_hot did not finish before the next
+change). The table search on attempt 2's grid, run again offline with loss weights from 1 to 0
+degrees per dB, gave 12.3 to 12.34 degrees at 28 GHz, so the miss is the load's coverage and not
+the search's trade against loss.
+
+Loss stays 4 to 8 dB above the 11 dB row in every attempt. The review's probes expected about
+17 dB at 28 GHz, and lossless varactors lifted their worst state only to |Gamma| 0.26 to 0.46. A
+load that reaches every phase with a capacitance ratio near 2.5 must sit near its resonances,
+where the coils' Q of 12 and the varactors' Q of 3 to 9 set the loss. The loss rows are therefore
+listed as out of reach with these records.
 
 Switched inductor
 -----------------
 
-The reference design's transformer (410 pH primary, k = 0.41) left a 48 degree gap at 28 GHz with
-our varactors. A scan of primary, secondary and coupling with the whole channel, searched at
-typical, favoured a smaller primary, because the junction capacitance on the RF nodes lowers the
-resonance. The chosen transformer is 180 pH, 250 pH and k = 0.35 with 65-finger banks (search at
-typical, commit 66db19d: 3.8 degrees RMS at 28 GHz and 3.5 at 39 GHz, where 200 pH gave 4.9 and
-3.2 and 220 pH gave 4.4 and 11.8). With the switch open, its 38 fF of Coff resonates the
-secondary near 52 GHz, which lifts the primary's inductance at 28 GHz.
+The reference design's transformer (410 pH primary, k = 0.41) was sized for varactors with a
+ratio of 3.4. Our ratio near 2.5 needs the inductance to follow the band more closely, so the
+coupling is higher (k near 0.47, primary 310 pH, secondary 477 pH). With the switch open, its Coff
+resonates the secondary well above 40 GHz and leaves the primary near its own inductance.
+
+Layout of the load pair
+-----------------------
+
+The first drawing of load_pair placed every varactor as the kit's rfnmos cell in two long rows.
+Its extraction put 184 fF on each load's n2 node and 91 fF on n1 (signoff extract, working state
+of commit daf458c), more than the banks themselves, and the shifter lost its coverage. Most of it
+was the cells' own gate and guard rings, about 2.4 fF per cell on the gate net. The banks are now
+drawn as a few rows of shared diffusion with A and B fingers in an A B B A order, one guard ring
+per bank, the gate buses on Metal1 between rows and the pi-node straps on Metal5 and TopMetal1.
+The extraction now gives 15 fF on n1, 23 fF on n2, 7 fF on p2 and 21 fF on s (commit daf458c).
+The band switch is still one RF cell per load. The extracted netlist simulates every varactor
+finger on the RF model (rfmode=1). The two loads' reflections differ by at most 0.053 degrees at
+39 GHz (load_pair sign-off, balance row, commit daf458c).
 
 Varactor bias
 -------------
 
-A complementary follower cannot work here, because its PMOS would need a gate below vss with vrf
-at only 0.15 to 0.3 V. Nothing would sink the replica's current or the charge that a full-scale
-code step pushes into the RF and return nodes. rf_bias is therefore a flipped voltage follower:
-the replica runs at a current fixed by a resistor from vref, and an NMOS sink to vss takes the
-positive kick. A small NMOS follower from vref, with a seventh of the replica's W/L, sources the
-negative kick.
+rf_bias is a flipped voltage follower: the replica runs at a current fixed by Rbias from vref,
+a sink to vss takes the positive kick, and a small NMOS follower from vref sources the negative
+kick. vm is a tap of vref with a quarter of a weakly inverted diode's voltage mixed in.
 
-Three failures of the follower were met on the way:
+The first cut's sink ran in triode (Vds = vrf of 0.1 to 0.25 V against a Vdsat up to 0.33 V), so
+the loop's DC gain was 7 to 10 dB. No thin-oxide sink can stay saturated there while the replica
+keeps its drain 100 mV above saturation at ff_hot, because its threshold is only 0.14 to 0.17 V.
+The sink is now a thick-oxide sg13_hv_nmos of 160 um / 0.45 um in weak inversion, whose threshold
+of 0.53 to 0.73 V holds the replica's drain up. The loop gain is 20.6 to 24.0 dB and the phase
+margin 52 to 65 degrees over the five corners, and the sink keeps 36 to 112 mV above its Vdsat
+(bias bench, hand runs on the working state of commit 815c45d). The replica is 400 um x 0.25 um
+and Cvm 6.5 pF, so a negative kick moves vm by no more than before.
 
-- With vm at 0.75 V the follower's inner node sat only 10 to 40 mV above vrf at ff and 85 C, so
-  the replica fell into triode and stopped tracking (the step midpoint moved by 65 mV over
-  temperature in a hand-run sweep). vm was lowered to about 0.5 V and the sink made long (2 um
-  by 1 um), which keeps the replica's drain 100 mV or more above its source at every corner.
-- A negative kick pulled vrf down by 107 mV, and the tap node vm, disturbed through the
-  replica's gate capacitance, took about 30 ns to recover through a 120 kOhm divider. vrf was
-  still 5 mV high 100 ns after the step, several degrees of phase. The tap now has a Thevenin
-  resistance of 7.5 kOhm and 4.1 pF on vm, and the source device was widened to 20 um.
-- The step midpoint still moved by -21 mV at -40 C and +16 mV at 85 C (``make blocks``, cv_step,
-  commit 66db19d), because the replica's gate voltage falls faster with temperature than the
-  varactor's mid-step voltage. The tap now mixes in a quarter of a weakly inverted diode's
-  voltage, so vm falls by 0.3 mV/K, and the shift is within 2.4 mV at every process (cv_step,
-  commit c9fb121) against a target of about 6 mV. The bias bench holds it to 6 mV at every corner.
-
-The follower's loop has a phase margin of 112 to 114 degrees at typ, ss_cold and ff_hot
-(bias_loop, commit 66db19d), and vrf settles within 1.1 us of a vref ramp from zero.
-
-Control settling
-----------------
-
-With 5 kOhm DACs and 1 kOhm gate feeds the control node of each bank group (about 2.8 pF of
-gates) settled with a time constant near 17 ns at ss_hot. 100 ns after the largest step vb was
-still 3.3 mV short, and the phase was 5.2 degrees from its final value (beam, ss_hot, commit
-04d5ce7). The DAC ladders now use R = 4 kOhm and the gate feeds 500 ohm, which cuts the time
-constant by a quarter at the cost of about 0.1 mW more in the ladders. The settling error is now
-1.3 degrees at typical but still 2.35 at ss_hot, where vb is 1.9 mV short, and 2.13 at ff_cold,
-where vrf is 1.2 mV high (signoff run, commit da0568f). The DC power at typical rose to 0.54 mW.
-Both misses are listed as open.
-
-State table search
-------------------
-
-Ranking loss flatness first, as the architecture asked, chose sets whose phase error was 9.2
-degrees RMS at 39 GHz for a spread of 2.8 dB (search at typical, commit 66db19d). Ranking phase
-first gives 3.2 degrees with a spread of 5.5 dB. With this load the two rows cannot both be met,
-so the search minimises phase error and charges 1 degree for each dB that a state's loss lies
-more than 2.3 dB from the set's mean at any judged frequency. The loss spread rows are not met
-and are listed as open.
-
-Each operating point of the whole channel takes 40 to 90 Newton iterations, because ngspice
-starts every ``sp`` analysis afresh and the DAC inverters flip between code pairs. The search of
-one band therefore costs 60 to 100 CPU seconds. We accepted that for this cut.
+The C-V step of the RF varactor is shaped differently from the quasi-static one. Its 10% point
+holds within 4.7 mV from -40 to 85 C, so the bias tracks the threshold, but its top flattens with
+temperature at 39 GHz (the 90% point moves by -39 and +30 mV), which drags the midpoint by 17 to
+20 mV. The bias_tracking row, written for the midpoint, is therefore missed at every corner and
+listed as open. Retuning vm's slope to hold the midpoint would move the threshold region instead.
 
 Mismatch
 --------
 
-Three n260 states miss the 2.5 degree sigma by up to 0.23 degrees (mismatch, 20 samples, signoff
-run, commit da0568f). Their code pairs have phase slopes of 1220 to 1540 deg/V, above the 1200 deg/V that the
-architecture budgets, so the DAC and replica offsets move them most. The search's slope rule
-acts only among near ties of 0.5 degrees, which is too narrow to keep them off the steep part.
+The tap resistors are now 2 um wide and the diode 40 um x 2 um. From single-offset sensitivities
+sigma(vrf) is 0.42 mV (replica 61%, diode 19%, Rtop 9%), within the 0.5 mV budgeted. A 300-seed
+Monte Carlo with the kit's full mismatch gives 0.63 mV, because the kit draws a 2 nm length error
+once per instance, and on the replica alone that is 0.52 mV, which no width reduces. The DAC
+units are 2 um x 30.6 um (4.0 kOhm), and their output sigma is 0.53 mV in a 200-seed run of the
+ladder, against 1.13 mV before.
+
+The mismatch bench writes every MOS instance of m copies as m instances of one (rfmeas.netlist),
+so each drawn varactor cell and switch cell gets its own draw, as in the layout.
+
+Control settling
+----------------
+
+The DC blocks put Cin and Cpi on the control nodes behind the 2 kOhm feeds, so va carries about
+2.4 pF and vb about 1.9 pF. The DAC ladders (R = 4 kOhm) give time constants near 10 and 8 ns
+at typical.
+
+State table search
+------------------
+
+The search keeps a hard cap of 1000 deg/V on a pair's phase slope in every pass, scans the start
+phase and the loss level at the band centre, and then refines one state at a time against a cost
+that counts the RMS error at every judged frequency (the band edges at half the weight of the
+centre) and 1 degree for each dB that a state's loss lies more than 2.3 dB from the set's mean.
+The chosen slopes are printed beside the table in every sparams log.
+
+The search does not keep both banks off the foot of the C-V step. With the RF varactor the foot
+is where the phase covers the gap near the coupler's leakage point, so a rule against it would
+cost coverage. It is listed as open.
 
 Compression
 -----------
 
-The 39 GHz compression deck simulates each state from a 50-ohm source over input power and
-brackets the 1 dB point. States with both codes on the C-V step compress first, down to -5.3 dBm
-(compression, typ, signoff run, commit da0568f), against a stretch target of +3 dBm. The deck costs
-about 20 CPU minutes because the whole channel is simulated at every step, the DACs included,
-and it is the longest job of the sign-off run.
+One 2 ns transient of the whole top costs several CPU seconds on the RF device model. The
+compression deck therefore screens every n260 state at -10 dBm and at the stretch target of
++3 dBm, and searches the 1 dB point only for the three states that compress most there.
+
+Crossings
+---------
+
+Each block's shortest bench ran once outside CI at the crossings of the ranges (hand runs on the
+working state of commit 815c45d): slow, cold and low supply with bcs passives; fast, hot and low
+supply with wcs passives; fast MOS with wcs passives and slow MOS with bcs passives at 27 C and
+1.2 V. Every block still worked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Typical
+     - ss, -40 C, 1.08 V, bcs
+     - ff, 85 C, 1.08 V, wcs
+     - ff, 27 C, wcs
+     - ss, 27 C, bcs
+   * - dac5: distance from typical levels (LSB), 1/4 LSB settling (ns)
+     - 0, 42.6
+     - 0.031, 38.2
+     - 0.045, 47.1
+     - 0.044, 46.6
+     - 0.044, 38.6
+   * - band_driver at 1.08 V: delay (ns)
+     - 0.30
+     - 0.37
+     - 0.24
+     - 0.24
+     - 0.37
+   * - coupler: least return loss n260 (dB), largest quadrature error (deg)
+     - 18.1, 3.4
+     - 18.8, 2.0
+     - 16.9, 5.3
+     - 17.0, 5.3
+     - 18.8, 2.0
+   * - cv_step: codes of the 10, 50 and 90% points
+     - 14.3, 17.8, 24.4
+     - 15.1, 17.9, 23.7
+     - 13.3, 17.3, 24.6
+     - 13.4, 17.0, 23.8
+     - 15.1, 18.5, 24.7
+   * - bias_loop: gain (dB), margin (deg), vrf (mV)
+     - 22.1, 58.7, 192
+     - 22.4, 52.3, 127
+     - 21.7, 65.9, 247
+     - 22.8, 59.6, 214
+     - 21.3, 57.9, 166
+
+The coupler rows ran on the coupler centred at 33 GHz, before it was recentred.
 
 Sign-off set-up
 ---------------
 
-The sign-off command could not find the coil pair of the coupler, which is a lumped subcircuit
-outside the drawn core. The coupler's schematic entry therefore lists spice/coils.spice beside
-its netlist. The top level includes the same file for the switched-inductor transformers, so
-ngspice reports that the second definition of hybrid_coils is ignored. The two are the same
-text.
+The coupler's schematic entry lists spice/coils.spice beside its netlist, because the sign-off
+command must find the coil pair. The top level includes the same file for the transformers, so
+ngspice reports that the second definition of hybrid_coils is ignored. In the same way the benches
+include the extracted load_pair before spice/rigduo.spice, whose own .include of load_pair.spice
+is then ignored. The bias bench breaks the follower's loop inside rf_bias, so it runs on the leaf
+schematics of load and rf_bias.
 
 Known gaps of the benches
 -------------------------
 
 The AC benches (sparams, mismatch and the table search) drive the DAC code inputs and the band
 input from DC sources at 1.2 V at every corner, where the channel's standard-cell buffers would
-give vdd (1.08 V at the slow corners and ff_hot, 1.32 V at ff_cold). The beam bench drives them
-through the buffers. The DAC inputs pass two inverters on vref before the ladder, so the ladder
-voltages are not expected to move, but this has not been simulated yet.
+give vdd. The beam bench drives them through the buffers. The stand-alone ``make sparams`` runs
+the schematic, which carries no wiring on the pi nodes, while the sign-off runs the extracted
+load pair.

@@ -1,7 +1,7 @@
 # load_pair: the two reflective loads and rf_bias, common-centroid, for IHP SG13G2
 
 # load, as in xschem/load.sch
-set c1_count 28
+set c1_count 31
 set c2_count 53
 set varactor_width 1.0
 set varactor_length 0.25

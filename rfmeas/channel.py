@@ -4,6 +4,8 @@ import os
 import tomllib
 from pathlib import Path
 
+from .netlist import merge_copies
+
 from .runner import run_ngspice  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,7 +50,12 @@ def signoff_inputs():
     if missing:
         raise SystemExit(f"not run by the sign-off command: {', '.join(missing)} unset")
     header = Path(os.environ["SIGNOFF_HEADER"])
-    return header.read_text(), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    # an extraction lists every finger apart, which the corner benches need not simulate so
+    cells = folder / "cells_merged.spice"
+    cells.write_text(merge_copies(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    return header.read_text(), cells, folder
 
 
 # stand-alone runs from make

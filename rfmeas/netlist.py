@@ -34,3 +34,37 @@ def split_copies(text):
         name = words[0]
         lines += [single.replace(name, f"{name}_{copy}", 1) for copy in range(copies)]
     return "\n".join(lines) + "\n"
+
+
+
+def merge_copies(text):
+    """The netlist with identical parallel MOS instances of each subcircuit merged into one of m copies.
+
+    An extraction lists every finger as its own instance. Instances with the same nets and the same
+    parameters have the same Y-parameters together as one instance of their summed m, and they
+    simulate many times faster so.
+    """
+    lines, groups = [], {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            groups = {}
+        if not words or not words[0][:1].upper() == "X" or not any(model in words for model in MOS_MODELS):
+            lines.append(line)
+            continue
+        found = COPIES.findall(line)
+        if len(found) > 1:
+            raise ValueError(f"MOS instance with more than one m: {line.strip()!r}")
+        try:
+            copies = int(found[0]) if found else 1
+        except ValueError:
+            raise ValueError(f"MOS instance with a copy count that is not a whole number: {line.strip()!r}") from None
+        if copies < 1:
+            raise ValueError(f"MOS instance with {copies} copies: {line.strip()!r}")
+        key = " ".join(word for word in words[1:] if not word.startswith("m="))
+        if key in groups:
+            groups[key][2] += copies
+            continue
+        groups[key] = [words[0], key, copies]
+        lines.append(groups[key])
+    return "\n".join(line if isinstance(line, str) else f"{line[0]} {line[1]} m={line[2]}" for line in lines) + "\n"

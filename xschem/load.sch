@@ -46,7 +46,7 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 -600 0 0 {name=MC1
 l=0.25u
 w=1u
 ng=1
-m=28
+m=31
 rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X}

@@ -1,8 +1,8 @@
 # Rigduo
 
-Rigduo is a dual-band reflection-type phase shifter (RTPS) on IHP SG13G2 for one beamforming channel of a 5G NR FR2 array. It gives 16 phase states over 360 degrees in n261 (27.5 to 28.35 GHz) and in n260 (37 to 40 GHz), chosen by a band bit and two 5-bit DAC codes that a serially loaded beam-state register applies on a strobe. A lumped transformer quadrature hybrid centred near 33 GHz splits the input into two identical reflective loads. Each load is a pi network of MOS varactor banks around a switched-inductor transformer, whose secondary an NMOS switch shorts for n260. The design follows the dual-band RTPS of Jeong, Kang, Oh and Lee, "Frequency Reconfigurable Dual-Band Reflection-Type Phase Shifter with 360° Phase Shift Range for 5G NR FR2 Applications" (Sections II and III).
+Rigduo is a dual-band reflection-type phase shifter (RTPS) on IHP SG13G2 for one beamforming channel of a 5G NR FR2 array. It gives 16 phase states over 360 degrees in n261 (27.5 to 28.35 GHz) and in n260 (37 to 40 GHz), chosen by a band bit and two 5-bit DAC codes that a serially loaded beam-state register applies on a strobe. A lumped transformer quadrature hybrid centred near 36.7 GHz splits the input into two identical reflective loads. Each load is a pi network of MOS varactor banks around a switched-inductor transformer, whose secondary an NMOS switch shorts for n260. The design follows the dual-band RTPS of Jeong, Kang, Oh and Lee, "Frequency Reconfigurable Dual-Band Reflection-Type Phase Shifter with 360° Phase Shift Range for 5G NR FR2 Applications" (Sections II and III).
 
-This is a first cut at transistor level: every block is simulated from its schematic, nothing is drawn yet, and the state table is searched on the transistors.
+Every varactor and the band switch are the kit's RF NMOS (sg13_lv_rf_nmos, rfmode=1), whose NQS, gate resistance and substrate network set the loads' loss at 28 and 39 GHz. The varactor gates sit on the pi nodes, which take the DAC voltages through 2 kOhm feeds behind series DC blocks, and their channels sit on vrf, the bypassed output of the replica bias. The load pair (both loads, their switches and rf_bias) is drawn in Magic and checked for DRC and LVS, and the sign-off simulates its extraction. The coupler, DACs and band driver are simulated from their schematics, and the state table is searched on the transistors.
 
 ## Block diagram
 
@@ -13,17 +13,17 @@ This is a first cut at transistor level: every block is simulated from its schem
  code_b[4:0] --> [dac5 b] --vb---+  |                                           |
                                  |  |                                           |
           +----------------------|--|-------------------------------------------|----+
-          | load_pair            |  |                                           |    |
-          |  load a:  n1a ==C1(va)==  [transformer a: n1a to n2a]  ==C2(vb)== n2a     |
+          | load_pair (drawn)    |  |                                           |    |
+          |  load a: ta -||- n1a [C1 gates, va] -- primary a -- p2a -||- n2a [C2 gates, vb] |
           |                        secondary sa --- switch(sw) --- vss               |
-          |  load b:  n1b ==C1(va)==  [transformer b: n1b to n2b]  ==C2(vb)== n2b     |
+          |  load b: tb -||- n1b [C1 gates, va] -- primary b -- p2b -||- n2b [C2 gates, vb] |
           |                        secondary sb --- switch(sw) --- vss               |
-          |  rf_bias: vref -> tap vm -> replica follower -> vrf (bypassed)           |
+          |  varactor channels on vrf; rf_bias: vref -> tap vm -> replica follower -> vrf |
           +------|------------------|-----------------------------------------------+
-                 | thru             | cpl
-  rf_in --||--+--[ hybrid coils, 33 GHz ]--+--||-- rf_out
-              vrf feed               vrf feed
-  ==C(v)== is an anti-series pair of NMOS varactors whose gates sit on the control node v
+                 | ta               | tb
+  rf_in --||--+--[ hybrid coils, 36.7 GHz ]--+--||-- rf_out
+              vrf feed                        vrf feed
+  -||- is a cap_cmim DC block; va and vb reach n1 and n2 through 2 kOhm rppd feeds
 ```
 
 ## Results
@@ -74,14 +74,15 @@ bias_stability are the project's own rows for the varactor bias.
 
 ## Getting started
 
-The machine needs ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv, and the sign-off command `signoff`, which the project needs to judge every figure. Only the last line of `signoff run`, SIGNOFF PASS, means signed off.
+The machine needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv, and the sign-off command `signoff`, which the project needs to judge every figure. Only the last line of `signoff run`, SIGNOFF PASS, means signed off. Every target that needs the kit stops with the reason when `PDK_ROOT` is unset or holds no ihp-sg13g2.
 
 ```
 make sparams BAND=n260 CORNER=ss    # 16 Touchstone files in build/sparams/ss/n260/
+make pex                            # the n260 states on the extracted load pair against the schematic
 make test                           # the measurement code's tests
 ```
 
-`make sparams` builds the Python environment and the leaf netlists first. CORNER takes a corner of the locked limits (typ, ss_cold, ss_hot, ff_cold, ff_hot) or a process alone (tt, ss, ff) at 1.2 V and 27 C. The state table is searched at 1.2 V and 27 C with the corner's process, res and cap, then held at the corner. `make beam` runs the whole channel in transient with the register in Icarus, and `make blocks` runs the block benches of the design review. `make lut`, `make pex` and `make datasheet` are not built yet and stop with an error. CI runs `.ci/run`, which builds everything, runs `make test` and `signoff run signoff/rigduo.toml`.
+`make sparams` builds the Python environment and the leaf netlists first, and runs both bands unless BAND names one. CORNER takes a corner of the locked limits (typ, ss_cold, ss_hot, ff_cold, ff_hot) or a process alone (tt, ss, ff) at 1.2 V and 27 C. The state table is searched at 1.2 V and 27 C with the corner's process, res and cap, then held at the corner. It prints its conditions and writes the table of each band to its own file. `make layout` draws the load pair (build/mag/load_pair.gds), and `make pex` extracts it in Magic and runs the 39 GHz states on it. `make beam` runs the whole channel in transient with the register in Icarus, and `make blocks` runs the block benches of the design review, the unit-cell bench of the RF varactor among them. `make lut` and `make datasheet` are not built yet and stop with an error. CI runs `.ci/run`, which builds everything, runs `make test`, `signoff run signoff/load_pair.toml` and `signoff run signoff/rigduo.toml`.
 
 ## Repository
 
@@ -89,9 +90,10 @@ make test                           # the measurement code's tests
 |---|---|
 | xschem/ | leaf schematics: coupler, load, rf_bias, dac5, band_driver |
 | spice/ | levels above the leaves (load_pair, rigduo) and the lumped coils |
+| mag/ | the Magic Tcl script that draws load_pair, and its picture's script |
 | rtl/ | beam-state register |
 | benches/ | ngspice decks and the bench commands |
 | rfmeas/ | measurement code: Touchstone conversion, phase error, loss, table search |
 | tests/ | tests of the measurement code, their inputs and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, the layout picture |
