@@ -18,7 +18,7 @@ export PDK := ihp-sg13g2
 
 .PHONY: all netlists venv logic tables layout sparams beam blocks lut pex datasheet test signoff clean kit
 
-all: netlists logic tables layout
+all: netlists logic layout
 
 # every rule that reads the kit waits on this check
 kit:

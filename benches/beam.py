@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import beam_digital  # noqa: E402
 from rfmeas import largest_step, runner, wrap180  # noqa: E402
-from rfmeas.channel import corner, standalone_inputs  # noqa: E402
+from rfmeas.channel import corner, signoff_inputs, standalone_inputs  # noqa: E402
 from rfmeas.search import search_table  # noqa: E402
 
 VVP = ROOT / "build" / "logic" / "beam_state.vvp"
@@ -66,17 +66,17 @@ def environment_setup():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         sys.exit(f"beam: {' '.join(missing)} not set")
-    setup = Setup(
+    for path in (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), TOP):
+        if not path.is_file():
+            sys.exit(f"beam: missing {path}")
+    _, cells, folder = signoff_inputs()
+    return Setup(
         header=Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-        netlist=Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-        folder=Path(os.environ["SIGNOFF_DIR"]).resolve(),
+        netlist=cells.resolve(),
+        folder=folder.resolve(),
         corner=os.environ["SIGNOFF_CORNER"],
         vdd=float(os.environ["SIGNOFF_VDD"]),
     )
-    for path in (setup.header, setup.netlist, TOP):
-        if not path.is_file():
-            sys.exit(f"beam: missing {path}")
-    return setup
 
 
 def link_vvp(folder):

@@ -69,7 +69,7 @@ Vb4 b4 0 {vdd*(floor(code_b/16) - 2*floor(code_b/32))}
 Vband band 0 {vdd}
 
 * 50-ohm source and load
-Vsource source 0 dc 0 sin(0 {drive} 39e9)
+Vsource source 0 dc 0 ac 1 sin(0 {drive} 39e9)
 Rsource source rf_in 50
 Rload rf_out 0 50
 
@@ -92,7 +92,7 @@ let pmin = -10
 let pmax = 15
 let screen = 3
 let states = 16
-let worst_count = 3
+let worst_count = 2
 let p1db = vector(states)
 let gain_small = vector(states)
 let screened = vector(states)
@@ -108,9 +108,9 @@ let amplitude_in = 0
 * Every run starts from reset. Without it, a transient after another one began from an operating
 * point with vrf near 11 V and moved the gain by more than 1 dB.
 
-* One 2 ns run of the whole top costs several CPU seconds with the RF device model, so every
-* state is screened at the small-signal drive and at the stretch target, and only the states
-* that compress most there get the full search for their 1 dB point.
+* One 2 ns run of the whole top costs most of a CPU minute on the extracted load pair, so every
+* state is screened by one transient at the stretch target against its AC gain, and only the
+* states that compress most there get the full search for their 1 dB point.
 let state = 0
 while state < states
   if state < 10
@@ -123,35 +123,30 @@ while state < states
   alterparam code_a = $&code_a
   alterparam code_b = $&code_b
 
-  let level = 0
-  while level < 2
-    if level = 0
-      let power = pmin
-    else
-      let power = screen
-    end
-    let amplitude_in = sqrt(8*50*1e-3*10^(power/10))
-    alterparam drive = $&amplitude_in
-    reset
-    tran $&tstep $&tstop $&tstart $&tmax
-    linearize v(rf_out)
-    let points = length(time)
-    let vout = v(rf_out)[0,points-2]
-    let phase = 2*pi*frequency*time[0,points-2]
-    let in_phase = 2*mean(vout*cos(phase))
-    let quadrature = 2*mean(vout*sin(phase))
-    let gain = 20*log10(sqrt(in_phase^2 + quadrature^2)/amplitude_in)
-    destroy all
-    if level = 0
-      let gain_small[state] = gain
-    else
-      let screened[state] = gain_small[state] - gain
-    end
-    let level = level + 1
-  end
+  reset
+  ac lin 1 $&frequency $&frequency
+  let gain = 20*log10(abs(v(rf_out)))
+  destroy all
+  let gain_small[state] = gain
+
+  let power = screen
+  let amplitude_in = sqrt(8*50*1e-3*10^(power/10))
+  alterparam drive = $&amplitude_in
+  reset
+  tran $&tstep $&tstop $&tstart $&tmax
+  linearize v(rf_out)
+  let points = length(time)
+  let vout = v(rf_out)[0,points-2]
+  let phase = 2*pi*frequency*time[0,points-2]
+  let in_phase = 2*mean(vout*cos(phase))
+  let quadrature = 2*mean(vout*sin(phase))
+  let gain = 20*log10(sqrt(in_phase^2 + quadrature^2)/amplitude_in)
+  destroy all
+  let screened[state] = gain_small[state] - gain
+
   let small = gain_small[state]
   let squeeze = screened[state]
-  echo "state $&state codes $&code_a $&code_b small-signal gain $&small dB, compression at $&screen dBm $&squeeze dB"
+  echo "state $&state codes $&code_a $&code_b AC gain $&small dB, compression at $&screen dBm $&squeeze dB"
   let p1db[state] = pmax
   let state = state + 1
 end
@@ -181,6 +176,22 @@ while pass < worst_count
   end
   alterparam code_a = $&code_a
   alterparam code_b = $&code_b
+
+  * transient reference at the small-signal drive, so that the integrator's own damping cancels
+  let power = pmin
+  let amplitude_in = sqrt(8*50*1e-3*10^(power/10))
+  alterparam drive = $&amplitude_in
+  reset
+  tran $&tstep $&tstop $&tstart $&tmax
+  linearize v(rf_out)
+  let points = length(time)
+  let vout = v(rf_out)[0,points-2]
+  let phase = 2*pi*frequency*time[0,points-2]
+  let in_phase = 2*mean(vout*cos(phase))
+  let quadrature = 2*mean(vout*sin(phase))
+  let gain = 20*log10(sqrt(in_phase^2 + quadrature^2)/amplitude_in)
+  destroy all
+  let gain_small[state] = gain
 
   let low = pmin
   let low_compression = 0
@@ -266,7 +277,7 @@ while pass < worst_count
 end
 
 * A state that is still under 1 dB at +15 dBm is reported as 15, so the figure is then a lower
-* bound. States outside the worst three by the screen are taken at pmax.
+* bound. States outside the worst two by the screen are taken at pmax.
 let p1db_in_dbm = vecmin(p1db)
 echo "p1db_in_dbm = $&p1db_in_dbm"
 .endc
