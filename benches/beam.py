@@ -101,7 +101,7 @@ def deck(title, setup, half, stimulus, saves, columns, data_file, analysis):
 .include {setup.header}
 .include {setup.netlist}
 .include {TOP}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies, the logic's buffers apart from the shifter
 Vvdd vdd 0 {{vdd}}

@@ -147,18 +147,18 @@ single benches were rerun, and the loads were probed with the kit's RF device mo
        Under the RF model the first cut's load covered only 60 to 70 degrees.
      - serious
      - Every MOS device on the RF path is sg13_lv_rf_nmos (rfmode=1), built of m copies of
-       one- or two-finger cells. The loads were designed again on it: gates on the pi nodes,
-       channels on vrf, L = 0.25 um.
+       one- or two-finger cells, and the extraction simulates every drawn finger on it. The
+       loads were designed again on it: gates on the pi nodes, channels on vrf, L = 0.25 um.
      - ``make blocks`` unit-cell bench (Q and C over L, both rfmodes, four arrangements);
        every RF row at five corners
    * - C2
      - Under the RF model the capacitance ratio falls to 2 to 3, and the pi network covers
        360 degrees only near its resonances, so the probes reached about 17 dB of loss.
      - serious
-     - None that eases a limit. The loads are sized for the widest reflection disc around
-       the coupler's leakage point in both bands, and the attempts on the loss rows are
-       recorded in the design notes.
-     - loss_mean and loss_spread at every corner (not met, listed as open)
+     - None that eases a limit. The loads were sized for the widest reflection disc around
+       the coupler's leakage point in both bands, and three attempts on the phase and loss
+       rows are recorded in the design notes.
+     - phase_error, loss_mean and loss_spread at every corner (not met, listed as open)
    * - C3
      - sigma(vrf) was 1.17 mV against 0.5 mV and the DAC output sigma 1.08 to 1.24 mV
        against 0.8 mV.
@@ -231,8 +231,8 @@ Review of the revised plan
      - serious
      - No bypass on any control node. The gates sit on the pi nodes and the channels on vrf,
        which is already a bypassed bias node. The control voltage reaches the pi nodes
-       through 2 kOhm feeds behind two series DC blocks per load (0.42 pF at the coupler,
-       0.7 pF in the pi), which sit in 50-ohm-level paths and cost little ratio.
+       through 2 kOhm feeds behind two series DC blocks per load (0.32 pF at the coupler,
+       0.84 pF in the pi), which sit in 50-ohm-level paths and cost little ratio.
      - unit-cell bench (arrangement 4); settling_39g
    * - G2
      - With gates on the RF net at vrf near 1 V, rf_bias needs a PMOS source and a trim of

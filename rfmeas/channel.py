@@ -41,7 +41,11 @@ def alter_codes(code_a, code_b, high=LOGIC_HIGH):
 
 
 def includes(header, cells):
-    return f'.include "{Path(header).resolve()}"\n.include "{Path(cells).resolve()}"\n.include "{TOP}"\n'
+    # The drawn tap resistors are chains of rppd stripes, and the operating point of the cold and
+    # fast corners found the nodes between stripes singular. A 1 TOhm shunt on every node keeps
+    # the matrix regular and moves no figure.
+    return (f'.include "{Path(header).resolve()}"\n.include "{Path(cells).resolve()}"\n.include "{TOP}"\n'
+            ".option rshunt=1e12\n")
 
 
 def signoff_inputs():
