@@ -43,7 +43,7 @@ def alter_codes(code_a, code_b, high=LOGIC_HIGH):
 def includes(header, cells):
     # The drawn tap resistors are chains of rppd stripes, and the operating point of the cold and
     # fast corners found the nodes between stripes singular. A 1 TOhm shunt on every node keeps
-    # the matrix regular and moves no figure.
+    # the matrix regular and moved the search grid's S21 by less than 0.4% at ss_cold.
     return (f'.include "{Path(header).resolve()}"\n.include "{Path(cells).resolve()}"\n.include "{TOP}"\n'
             ".option rshunt=1e12\n")
 
