@@ -38,9 +38,13 @@ def main():
     shift = max(abs(middle[temp] - middle[27]) for temp in (-40, 85))
     gain, unity, phase_margin = bias_loop.margin(loop)
     print(f"vrf {1e3 * point['vrf']:.1f} mV, sink Vds {1e3 * point['sink_vds']:.1f} mV against Vdsat "
-          f"{1e3 * point['sink_vdsat']:.1f} mV, unity gain at {unity / 1e6:.1f} MHz")
+          f"{1e3 * point['sink_vdsat']:.1f} mV")
     print(f"midpoint_shift_mv = {1e3 * shift:.3f}")
-    print(f"phase_margin_deg = {phase_margin:.2f}")
+    if unity is None:
+        print("the loop gain never crosses 1 in the sweep, so it has no phase margin")
+    else:
+        print(f"unity gain at {unity / 1e6:.1f} MHz")
+        print(f"phase_margin_deg = {phase_margin:.2f}")
     print(f"loop_gain_db = {gain:.2f}")
     print(f"sink_margin_mv = {1e3 * (point['sink_vds'] - point['sink_vdsat']):.1f}")
     print(f"vref_minus_vrf_mv = {1e3 * (point['vref'] - point['vrf']):.1f}")

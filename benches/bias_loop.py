@@ -45,7 +45,10 @@ def read_complex(path):
 
 
 def margin(folder):
-    """Loop gain from both injections (Middlebrook), its unity-gain frequency and phase margin."""
+    """Loop gain from both injections (Middlebrook), its unity-gain frequency and phase margin.
+
+    A loop whose gain never crosses 1 in the sweep has no unity-gain frequency or margin, and
+    those two come back as None beside its DC gain."""
     frequency, gate_voltage = read_complex(folder / "loop_voltage.txt")
     _, loop_current = read_complex(folder / "loop_current.txt")
     voltage_gain = -(gate_voltage - 1) / gate_voltage
@@ -55,7 +58,7 @@ def margin(folder):
     phase = np.degrees(np.unwrap(np.angle(loop)))
     below = np.nonzero(magnitude < 1)[0]
     if magnitude[0] <= 1 or len(below) == 0:
-        raise SystemExit(f"{folder.name}: the loop gain never crosses 1 in the sweep")
+        return 20 * np.log10(magnitude[0]), None, None
     k = below[0]
     fraction = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
     unity = np.exp(np.log(frequency[k - 1]) + fraction * (np.log(frequency[k]) - np.log(frequency[k - 1])))
@@ -84,6 +87,8 @@ def main():
     for name, folder, log in zip(CORNERS, folders, logs):
         point = operating_point(log)
         gain, unity, phase_margin = margin(folder)
+        if unity is None:
+            raise SystemExit(f"{name}: the loop gain never crosses 1 in the sweep")
         vrf_end, settled = startup(folder, point["vrf"])
         sink_margin = point["sink_vds"] - point["sink_vdsat"]
         lines.append(f"{name:<8} {gain:11.1f} {unity / 1e6:15.1f} {phase_margin:17.1f} {1e3 * point['vrf']:10.1f} "

@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rfmeas import read_raw, wrap180  # noqa: E402
 from rfmeas.channel import LOGIC_HIGH, PORTS, alter_codes, code_sources, includes, run_ngspice, signoff_inputs  # noqa: E402
-from rfmeas.netlist import split_copies  # noqa: E402
 from rfmeas.search import search_band, write_search_header  # noqa: E402
 
 FREQUENCY = 39e9
@@ -27,12 +26,12 @@ def main():
     centre = int(np.argmin(np.abs(frequencies - FREQUENCY)))
     nominal_phase = [np.degrees(np.angle(grid[a, b, centre, 1, 0])) for a, b in states]
 
-    # this sample's devices, every drawn cell with its own draw
+    # This sample's devices. Identical extracted fingers run merged, as in the corner benches:
+    # the operating points of the finger-by-finger netlist took minutes per state. Merged copies
+    # share one length and width draw, which overstates that term of the mismatch.
     header = folder / "sample_header.spice"
     header.write_text(header_text)
-    drawn = folder / "sample_cells.spice"
-    drawn.write_text(split_copies(Path(cells).read_text()))
-    lines = ["* Rigduo n260 states, mismatch sample", includes(header, drawn), PORTS, code_sources(LOGIC_HIGH),
+    lines = ["* Rigduo n260 states, mismatch sample", includes(header, cells), PORTS, code_sources(LOGIC_HIGH),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for state, (code_a, code_b) in enumerate(states):
         lines += [alter_codes(code_a, code_b), "sp lin 3 38.9e9 39.1e9",

@@ -175,8 +175,11 @@ once per instance, and on the replica alone that is 0.52 mV, which no width redu
 units are 2 um x 30.6 um (4.0 kOhm), and their output sigma is 0.53 mV in a 200-seed run of the
 ladder, against 1.13 mV before.
 
-The mismatch bench writes every MOS instance of m copies as m instances of one (rfmeas.netlist),
-so each drawn varactor cell and switch cell gets its own draw, as in the layout.
+The mismatch bench runs the extracted load pair with its identical fingers merged into m, as the
+corner benches do. Read finger by finger, the operating points of the sample runs took one to
+three minutes per state (mismatch, typ, working state of commit ace99e8), too slow for 20 samples
+in CI. A merged group shares one length and width draw, which overstates that term, so the
+mismatch rows are pessimistic.
 
 Control settling
 ----------------

@@ -250,9 +250,11 @@ Review of the revised plan
      - m copies share one channel-length draw, so the mismatch row would flip between
        schematic and layout.
      - serious
-     - The mismatch bench writes every MOS instance of m copies as m instances of one, so
-       each drawn cell gets its own draw.
-     - tests/test_netlist.py; mismatch rows
+     - Not fixed yet. The mismatch bench runs the extracted load pair with identical fingers
+       merged into m, because the operating points of the finger-by-finger netlist took
+       minutes per state. Each merged group shares one length and width draw, which
+       overstates that term.
+     - mismatch rows; listed as open
    * - G5
      - NQS cells, drawn cells and transistor searches cost CI time.
      - serious
