@@ -102,24 +102,34 @@ records for the phase and loss rows that stay open.
      - typ 14.6 / 17.0, ff_cold 14.0 / 15.2, ff_hot 15.2 / 16.5
      - typ 3.7 / 4.9, ff_cold 4.0 / 7.2, ff_hot 4.3 / 5.0
    * - 3
-     - ATTEMPT3
-     - ATTEMPT3
-     - ATTEMPT3
-     - ATTEMPT3
+     - C1 31 cells, with the load pair drawn and extracted (15 fF on n1, 23 fF on n2, 7 fF on
+       p2 and on the coupler port, 21 fF on the secondary)
+     - typ 36.5 / 14.8 (extracted)
+     - typ 12.9 / 16.0 (extracted)
+     - typ 2.8 / 4.2 (extracted)
 
 Attempt 1 ran as ``signoff sim signoff/rigduo.toml sparams --corner typ`` and as the stand-alone
 sparams bench at ss_hot and ff_cold, on the schematic of the working state before commit 815c45d.
-Attempt 2 ran as the stand-alone bench at every corner on the same schematic with the estimated
-wiring added to the built load netlist (ss_cold and ss_hot did not finish before the next
-change). The table search on attempt 2's grid, run again offline with loss weights from 1 to 0
-degrees per dB, gave 12.3 to 12.34 degrees at 28 GHz, so the miss is the load's coverage and not
-the search's trade against loss.
+Attempt 2 ran as the stand-alone bench on the same schematic with the estimated wiring added to
+the built load netlist (ss_cold and ss_hot did not finish before the next change). The table
+search on attempt 2's grid, run again offline with loss weights from 1 to 0 degrees per dB, gave
+12.3 degrees at 28 GHz every time, so that miss is the load's coverage and not the search's trade
+against loss. Attempt 3 ran as ``signoff sim signoff/rigduo.toml sparams --corner typ`` on the
+extracted load pair of commit dbca2a9, and its figures at the other corners are in the README's
+table.
 
-Loss stays 4 to 8 dB above the 11 dB row in every attempt. The review's probes expected about
+The phase rows are not met. The loads reach every phase only in a thin ring around the coupler's
+leakage point, so a few femtofarads on a pi node, or a corner's shift of the C-V step, open a gap
+in the ring. On the schematic with estimated wiring the search reached 4.8 and 4.6 degrees at
+typical in a probe of attempt 3's sizes, but the extraction's wiring and couplings moved the
+typical figures to 36.5 and 14.8 degrees. The layout has to be tuned together with the loads,
+which was not done yet.
+
+Loss stays 2 to 9 dB above the 11 dB row in every attempt. The review's probes expected about
 17 dB at 28 GHz, and lossless varactors lifted their worst state only to |Gamma| 0.26 to 0.46. A
 load that reaches every phase with a capacitance ratio near 2.5 must sit near its resonances,
-where the coils' Q of 12 and the varactors' Q of 3 to 9 set the loss. The loss rows are therefore
-listed as out of reach with these records.
+where the coils' Q of 12 and the varactors' Q of 3 to 9 set the loss. We take the loss rows to be
+out of reach on this kit's varactor, and they stay listed as open with these records.
 
 Switched inductor
 -----------------

@@ -58,8 +58,13 @@ Figures of the CI run of commit 495fcfd on a clean clone (.ci/run, 2026-12-20), 
 
 The mismatch rows give the worst of the 16 n260 states (sigma of 20 seeded samples at typ). The
 model agreement, logic, reset and flow rows have no bench yet. Rows that are not met, and parts
-that are not built yet, are listed with their reasons in signoff/pending. bias_tracking and
-bias_stability are the project's own rows for the varactor bias.
+that are not built yet, are listed with their reasons in signoff/pending. The phase and loss rows
+are not met on the RF device model; the design notes give the three recorded attempts and why.
+bias_tracking, bias_stability, bias_loop_gain and bias_sink_saturation are the project's own rows
+for the varactor bias, and the load pair's own configuration holds the balance of its two loads
+(load_pair_phase_balance, at most 1 degree, extracted).
+
+CI_TIME
 
 ## Ports
 
