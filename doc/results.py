@@ -13,6 +13,19 @@ CORNERS = ("typ", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 
 
+def sources():
+    """Which netlist each bench simulates: the drawn cells of the configuration are extracted."""
+    configuration = tomllib.loads((ROOT / "signoff" / "rigduo.toml").read_text())
+    drawn = {cell["name"] for cell in configuration.get("cell", []) if cell.get("layout")}
+    found = {}
+    for bench in configuration.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        extracted = sorted(drawn.intersection(cells))
+        found[bench["name"]] = f"extracted {', '.join(extracted)}" if extracted else "schematic"
+    return found
+
+
 def limits():
     rows = []
     for name in ("rigduo.limits.toml", "rigduo.toml"):
@@ -22,13 +35,12 @@ def limits():
 
 def table(values_csv, run_name):
     found = defaultdict(dict)
-    sources = defaultdict(set)
     with open(values_csv, newline="") as stream:
         for entry in csv.DictReader(stream):
             corner = entry["where"].split(",")[0].split()[0]
             found[entry["row"]].setdefault(corner, []).append(float(entry["value"]))
-            sources[entry["row"]].add(entry["netlist"])
     specs = limits()
+    benches = sources()
 
     # mismatch rows fold into the worst state
     folded = {}
@@ -37,10 +49,10 @@ def table(values_csv, run_name):
         key = f"mismatch_{match[1]}_worst_state" if match else name
         for corner, numbers in by_corner.items():
             folded.setdefault(key, {}).setdefault(corner, []).extend(numbers)
-        sources[key] |= sources[name]
         specs.setdefault(key, specs[name] | {"name": key})
 
-    lines = [f"Figures of {run_name}. Source says which netlist each row's bench simulated.", "",
+    lines = [f"Figures of {run_name}. Source says which netlist each row's bench simulated, from the "
+             "bench's cells in the sign-off configuration; the blocks it does not name are schematics.", "",
              "| Row | Limit | Source | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
     for name, by_corner in folded.items():
         spec = specs[name]
@@ -56,7 +68,7 @@ def table(values_csv, run_name):
                 cells.append(f"{max(numbers):.3g}")
             else:
                 cells.append(f"{min(numbers):.3g}")
-        source = ", ".join(sorted(sources[name]))
+        source = benches[spec["figure"].split(".")[0]]
         lines.append(f"| {name} | {limit} | {source} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
