@@ -104,9 +104,10 @@ records for the phase and loss rows that stay open.
    * - 3
      - C1 31 cells, with the load pair drawn and extracted (15 fF on n1, 23 fF on n2, 7 fF on
        p2 and on the coupler port, 21 fF on the secondary)
-     - typ 36.5 / 14.8 (extracted)
-     - typ 12.9 / 16.0 (extracted)
-     - typ 2.8 / 4.2 (extracted)
+     - typ 36.5 / 14.8, ss_cold 36.9 / 23.2, ss_hot 36.7 / 14.4, ff_cold 36.6 / 20.9, ff_hot
+       35.7 / 14.9 (extracted)
+     - typ 12.9 / 16.0, ss_hot 14.8 / 16.7, ff_cold 12.1 / 14.9 (extracted)
+     - typ 2.8 / 4.2, ss_cold 3.6 / 8.1, ff_hot 4.1 / 6.8 (extracted)
 
 Attempt 1 ran as ``signoff sim signoff/rigduo.toml sparams --corner typ`` and as the stand-alone
 sparams bench at ss_hot and ff_cold, on the schematic of the working state before commit 815c45d.
@@ -114,9 +115,8 @@ Attempt 2 ran as the stand-alone bench on the same schematic with the estimated 
 the built load netlist (ss_cold and ss_hot did not finish before the next change). The table
 search on attempt 2's grid, run again offline with loss weights from 1 to 0 degrees per dB, gave
 12.3 degrees at 28 GHz every time, so that miss is the load's coverage and not the search's trade
-against loss. Attempt 3 ran as ``signoff sim signoff/rigduo.toml sparams --corner typ`` on the
-extracted load pair of commit dbca2a9, and its figures at the other corners are in the README's
-table.
+against loss. Attempt 3 is the design as it stands, and its figures come from the CI run of commit 0ddde41 on
+the extracted load pair (the README's table).
 
 The phase rows are not met. The loads reach every phase only in a thin ring around the coupler's
 leakage point, so a few femtofarads on a pi node, or a corner's shift of the C-V step, open a gap
@@ -189,14 +189,19 @@ The mismatch bench runs the extracted load pair with its identical fingers merge
 corner benches do. Read finger by finger, the operating points of the sample runs took one to
 three minutes per state (mismatch, typ, working state of commit ace99e8), too slow for 20 samples
 in CI. A merged group shares one length and width draw, which overstates that term, so the
-mismatch rows are pessimistic.
+mismatch rows are pessimistic. Even so the worst state's sigma over 20 samples is 1.37 degrees and
+0.22 dB (mismatch, CI run of commit 0ddde41).
 
 Control settling
 ----------------
 
 The DC blocks put Cin and Cpi on the control nodes behind the 2 kOhm feeds, so va carries about
 2.4 pF and vb about 1.9 pF. The DAC ladders (R = 4 kOhm) give time constants near 10 and 8 ns
-at typical.
+at typical. That is too slow at the slow corners: 100 ns after the strobe of the largest step, va
+is still 8.3 mV and vb 7.0 mV from their final values at ss_hot, and the phase 4.07 degrees (3.31
+at ss_cold, 1.21 at typical; beam, CI run of commit 0ddde41). vrf settles to within 0.1 mV. The
+settling row is open. Smaller blocks cost coverage, so the fix belongs with the retuning of the
+loads against the layout.
 
 State table search
 ------------------
@@ -216,7 +221,9 @@ Compression
 
 One 2 ns transient of the whole top costs several CPU seconds on the RF device model. The
 compression deck therefore screens every n260 state at -10 dBm and at the stretch target of
-+3 dBm, and searches the 1 dB point only for the three states that compress most there.
++3 dBm against its AC gain, and searches the 1 dB point only for the two states that compress
+most there. The worst state compresses at -3.6 dBm (compression, typical, CI run of commit
+0ddde41), against the stretch target of +3 dBm.
 
 Crossings
 ---------

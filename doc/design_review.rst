@@ -183,7 +183,8 @@ single benches were rerun, and the loads were probed with the kit's RF device mo
      - The settling tail sat on vrf through the vm node, not on vb.
      - serious
      - The beam bench prints the va, vb and vrf tails of each step beside its settling figure.
-     - settling_39g with the tails of its own step
+     - settling_39g with the tails of its own step (open: the DC blocks slow va and vb at the
+       slow corners)
    * - C7
      - The flipped follower's sink ran in triode, so the loop's DC gain was only 1.5 to 2.2.
      - moderate
