@@ -145,13 +145,25 @@ Layout of the load pair
 The first drawing of load_pair placed every varactor as the kit's rfnmos cell in two long rows.
 Its extraction put 184 fF on each load's n2 node and 91 fF on n1 (signoff extract, working state
 of commit daf458c), more than the banks themselves, and the shifter lost its coverage. Most of it
-was the cells' own gate and guard rings, about 2.4 fF per cell on the gate net. The banks are now
-drawn as a few rows of shared diffusion with A and B fingers in an A B B A order, one guard ring
-per bank, the gate buses on Metal1 between rows and the pi-node straps on Metal5 and TopMetal1.
-The extraction now gives 15 fF on n1, 23 fF on n2, 7 fF on p2 and 21 fF on s (commit daf458c).
-The band switch is still one RF cell per load. The extracted netlist simulates every varactor
-finger on the RF model (rfmode=1). The two loads' reflections differ by at most 0.053 degrees at
-39 GHz (load_pair sign-off, balance row, commit daf458c).
+was the cells' own gate and guard rings, about 2.4 fF per cell on the gate net. The second drawing
+used a few rows of shared diffusion with one guard ring per bank, which gave 16 fF on n1, 23 fF on
+n2 and 7 fF on p2 (signoff extract, commit 4dd13bb), but the review asked for the kit's RF cells.
+
+The banks are now the kit's rfnmos cell again, with four fingers of 1 um / 0.25 um per cell, so C1
+has 32 units (8 cells) and C2 52 units (13 cells) per load instead of 31 and 53. Each bank is two
+rows of cells in an A B B A order with a dummy cell at each row end; the second row is the first
+turned half round with A and B swapped, so both loads see the same wiring. Neighbouring cells share
+their guard ring sides, the rings keep only those side contacts, each gate ring takes one via to a
+Metal2 bus (A above its row, B below), and sources and drains join on a Metal2 strap to vrf on the
+axis. The extraction gives 37.9 fF on n1, 59.6 fF on n2 and 5.4 fF on p2, the same for both loads
+(signoff extract, working state of this change). About 1.1 fF per cell is the gate ring against the
+cell's own source and drain contacts and most of the rest is the gate ring against its guard ring,
+so this is more than twice the pi-node wiring of the shared-diffusion drawing. The two loads'
+reflections differ by at most 0.027 degrees at 39 GHz (load_pair sign-off, balance row, run on the
+tree of the commit that drew these banks). The schematic follows the cells: MC1 is w=4u ng=4 m=8
+and MC2 w=4u ng=4 m=13, so the RF model now gives each four-finger instance its 40 ohm of gate
+resistance, while the extracted netlist simulates every varactor finger on the RF model
+(rfmode=1) on its own. The band switch is still one RF cell per load.
 
 Varactor bias
 -------------

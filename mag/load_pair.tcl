@@ -1,10 +1,11 @@
 # load_pair: the two reflective loads and rf_bias, common-centroid, for IHP SG13G2
 
 # load, as in xschem/load.sch
-set c1_count 31
-set c2_count 53
+set c1_count 32
+set c2_count 52
 set varactor_width 1.0
 set varactor_length 0.25
+set varactor_fingers 4
 set switch_count 21
 set switch_width 2.0
 set switch_fingers 2
@@ -34,13 +35,9 @@ file delete $out
 set plate_max 30.0
 set finger_max 5.0
 
-# bank rows: spacing with and without a shared bus, ring clearance
-set shared_gap 0.54
-set split_gap 1.6
-set ring_clear 1.0
-
-# Source and drain contacts cover only the middle of a finger, so that they stay clear of the gate buses.
-set sd_contact 0.5
+# bank rows: centre to centre, and from a row's axis to its gate buses, which are Metal2 of the least width
+set row_pitch 4.2
+set bus_offset 1.55
 
 # painting
 proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
@@ -168,189 +165,92 @@ proc stripes_width {size limit} {
     return [expr {($n - 1) * ($w + 0.48) + $w + 1.12 + 0.36}]
 }
 
-# Every row is centred on the axis with as many A as B fingers, so that turning it half round swaps A and B.
-# Rows differ by one finger per load at most, the longer ones as near the middle as the pattern allows, so that
-# it reads the same from both ends. Of the row counts that allow this, we take the one with the least bus per
-# load and joiner, at about 1.9 um of joiner a row.
-proc bank_rows {count pitch} {
-    set best {}
-    for {set rows 1} {$rows <= $count} {incr rows} {
-        set base [expr {$count / $rows}]
-        set extra [expr {$count % $rows}]
-        if {$extra % 2 && !($rows % 2)} continue
-        set cost [expr {($rows / 2 + 1) * 2.0 * ($base + ($extra > 0)) * $pitch + 1.9 * $rows}]
-        if {$best ne {} && $cost >= [lindex $best 0]} continue
-        set counts [lrepeat $rows $base]
-        set middle [expr {($rows - 1) / 2}]
-        if {$extra % 2} { lset counts $middle [expr {$base + 1}] }
-        for {set k 0} {$k < $extra / 2} {incr k} {
-            set j [expr {$rows % 2 ? $middle - 1 - $k : $middle - $k}]
-            lset counts $j [expr {$base + 1}]
-            lset counts [expr {$rows - 1 - $j}] [expr {$base + 1}]
-        }
-        set best [list $cost $counts]
-    }
-    return [lindex $best 1]
+# A bank of count units is count / varactor_fingers rfnmos cells per load in two rows. Row 0 reads
+# A B B A from the left; row 1 is row 0 turned half round with A and B swapped, so that the whole bank
+# is its own image turned half round with the loads swapped and both loads see the same wiring.
+proc bank_patterns {count} {
+    global varactor_fingers
+    set n [expr {$count / $varactor_fingers}]
+    set row0 {}
+    for {set i 0} {$i < $n} {incr i} { lappend row0 [expr {$i % 4 == 0 || $i % 4 == 3 ? "a" : "b"}] }
+    set row1 [lmap load [lreverse $row0] { expr {$load eq "a" ? "b" : "a"} }]
+    return [list $row0 $row1]
 }
 
-# A B B A from left to right, counted in gate pitches from the bank axis
-proc load_of {x pitch} {
-    set k [expr {round($x / $pitch + 0.5) % 4}]
-    return [expr {$k == 0 || $k == 3 ? "a" : "b"}]
-}
-
-proc contact_strip {x low high} {
-    rect metal1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
-    rect ndiffc [expr {$x - 0.08}] $low [expr {$x + 0.08}] $high
-}
-
-# the rows of a bank centred at height yc: fingers per load in each row, which rows are upright,
-# their bottoms, and the gaps between them
+# Rows of the bank centred at height yc, and its gate buses {load y}, lowest first. Every row has its
+# A bus above and its B bus below; a Metal1 vss line runs between the rows and the ring closes them.
 proc bank_plan {count yc} {
-    global varactor_width varactor_length shared_gap split_gap
-    set w $varactor_width
-    set counts [bank_rows $count [expr {$varactor_length + 0.38}]]
-    set rows [llength $counts]
-
-    # upright rows have their A contacts above; the pattern reads the same from both ends
-    set upright {}
-    set bottoms {}
-    set y 0.0
-    for {set j 0} {$j < $rows} {incr j} {
-        set up [expr {min($j, $rows - 1 - $j) % 2 == 0}]
-        if {$j > 0} { set y [expr {$y + ($up != [lindex $upright end] ? $shared_gap : $split_gap)}] }
-        lappend upright $up
-        lappend bottoms $y
-        set y [expr {$y + $w}]
-    }
-    set shift [expr {$yc - $y / 2.0}]
-    set bottoms [lmap b $bottoms { expr {$b + $shift} }]
-
-    # gaps: load, bus centre, row below, row above
-    set gaps [list [list [expr {[lindex $upright 0] ? "b" : "a"}] [expr {[lindex $bottoms 0] - 0.22}] -1 0]]
-    for {set j 0} {$j < $rows} {incr j} {
-        set top [expr {[lindex $upright $j] ? "a" : "b"}]
-        set b [lindex $bottoms $j]
-        if {$j == $rows - 1} {
-            lappend gaps [list $top [expr {$b + $w + 0.22}] $j -1]
-            break
-        }
-        set next [lindex $bottoms $j+1]
-        set bottom [expr {[lindex $upright $j+1] ? "b" : "a"}]
-        if {$top eq $bottom} {
-            lappend gaps [list $top [expr {($b + $w + $next) / 2.0}] $j [expr {$j + 1}]]
-        } else {
-            lappend gaps [list $top [expr {$b + $w + 0.22}] $j -1] [list $bottom [expr {$next - 0.22}] -1 [expr {$j + 1}]]
-        }
-    }
-    return [list $counts $upright $bottoms $gaps]
+    global row_pitch bus_offset
+    set rows [list [expr {$yc - $row_pitch / 2.0}] [expr {$yc + $row_pitch / 2.0}]]
+    set gaps {}
+    foreach y $rows { lappend gaps [list b [expr {$y - $bus_offset}]] [list a [expr {$y + $bus_offset}]] }
+    return [list [bank_patterns $count] $rows $gaps]
 }
 
-# A varactor bank centred at 0 yc, drawn without PCells: each row is one diffusion with all sources and
-# drains on vrf, and gate buses on Metal1 in the gaps between rows. A row's A gates take their contacts on
-# one side and its B gates on the other, and the whole bank is its own image turned half round with A and
-# B swapped, so that both loads see the same wiring. A buses leave to the left, B buses to the right.
+# A varactor bank centred at 0 yc. Each cell's gate ring takes one via at its middle: A cells up to
+# their bus above the row, B cells down to theirs below. A buses leave to the left, B buses to the
+# right. Sources and drains join on a Metal2 strap along the row's axis and reach vrf on Metal3 at
+# x = 0. Neighbouring cells share their guard ring sides, whose contacts run up and down on Metal1 to
+# the vss lines. A dummy cell at each row end has its gate, sources and drains on its guard ring.
 proc bank {count yc} {
-    global varactor_width varactor_length ring_clear sd_contact
-    set w $varactor_width
-    set l $varactor_length
-    set pitch [expr {$l + 0.38}]
-    set head [expr {max(0.15, $l / 2.0)}]
-    lassign [bank_plan $count $yc] counts - bottoms gaps
-    set spans [lmap fingers $counts { expr {($fingers - 0.5) * $pitch} }]
-    set outermost [tcl::mathfunc::max {*}$spans]
-    set dummy_x [expr {$outermost + $pitch + 0.51}]
-    set exit [expr {$dummy_x + $pitch / 2.0 + 0.5}]
-    set ring_in [expr {$dummy_x + $pitch / 2.0 + 1.0}]
+    global varactor_cell cell_hx cell_hy row_pitch bus_offset
+    lassign [bank_plan $count $yc] patterns rows gaps
+    set pitch [expr {2.0 * $cell_hx}]
+    set n [llength [lindex $patterns 0]]
+    set row_half [expr {($n + 2) * $cell_hx}]
+    set ring_in [expr {$row_half + 1.0}]
     set joiner [expr {$ring_in + 1.45}]
+    set vss_reach [expr {$row_pitch / 2.0}]
+    set ring_inner [expr {$vss_reach - 0.15}]
+    set bottom [expr {$yc - $row_pitch / 2.0 - $ring_inner}]
+    set top [expr {$yc + $row_pitch / 2.0 + $ring_inner}]
 
-    # rows, each with a dummy at either end
-    foreach b $bottoms span $spans {
-        set top [expr {$b + $w}]
-        set middle [expr {$b + $w / 2.0}]
-        set strip [expr {$span + $pitch / 2.0 + 0.15}]
-        set gates [expr {round(2.0 * $span / $pitch) + 1}]
-        rect ndiff [expr {-$strip}] $b $strip $top
-        for {set i 0} {$i < $gates} {incr i} {
-            set x [expr {-$span + $i * $pitch}]
-            rect nmos [expr {$x - $l / 2.0}] $b [expr {$x + $l / 2.0}] $top
+    foreach y $rows pattern $patterns {
+        # cells, dummies at the ends
+        set centres {}
+        for {set k 0} {$k < $n + 2} {incr k} { lappend centres [expr {-$row_half + $cell_hx + $k * $pitch}] }
+        foreach x $centres { place $varactor_cell $x $y }
+        set active [lrange $centres 1 end-1]
+
+        # gate vias and stubs, and the buses
+        set far(a) -$joiner
+        set far(b) $joiner
+        foreach x $active load $pattern {
+            set side [expr {$load eq "a" ? 1 : -1}]
+            rect metal1 [expr {$x - 0.2}] [expr {$y + $side * 0.615}] [expr {$x + 0.2}] [expr {$y + $side * 0.825}]
+            via 1 $x [expr {$y + $side * 0.72}] 0.2
+            rect metal2 [expr {$x - 0.1}] [expr {$y + $side * 0.575}] [expr {$x + 0.1}] [expr {$y + $side * ($bus_offset + 0.1)}]
+            if {$load eq "a"} { set far(a) [expr {max($far(a), $x)}] } else { set far(b) [expr {min($far(b), $x)}] }
         }
-        for {set k 0} {$k <= $gates} {incr k} {
-            set x [expr {-$span - $pitch / 2.0 + $k * $pitch}]
-            contact_strip $x [expr {$middle - $sd_contact / 2.0}] [expr {$middle + $sd_contact / 2.0}]
-            via 1 $x $middle 0.2
+        rect metal2 -$joiner [expr {$y + $bus_offset - 0.1}] [expr {$far(a) + 0.1}] [expr {$y + $bus_offset + 0.1}]
+        rect metal2 [expr {$far(b) - 0.1}] [expr {$y - $bus_offset - 0.1}] $joiner [expr {$y - $bus_offset + 0.1}]
+
+        # sources and drains to vrf
+        set reach [expr {$cell_hx - 0.67}]
+        rect metal2 [expr {[lindex $active 0] - $reach}] [expr {$y - 0.15}] [expr {[lindex $active end] + $reach}] [expr {$y + 0.15}]
+        via 2 0 $y 0.2
+
+        # guard ring sides up and down to the vss lines
+        for {set k 0} {$k <= $n + 2} {incr k} {
+            set x [expr {-$row_half + $k * $pitch}]
+            rect metal1 [expr {$x - 0.08}] [expr {$y - $vss_reach}] [expr {$x + 0.08}] [expr {$y + $vss_reach}]
         }
-        rect metal2 [expr {-$strip}] [expr {$middle - 0.15}] $strip [expr {$middle + 0.15}]
-        via 2 0 $middle 0.2
+
+        # dummies: gate ring and sources and drains on the outer guard ring side, which joins the ring
         foreach side {-1 1} {
-            set x [expr {$side * $dummy_x}]
-            rect ndiff [expr {$x - $pitch / 2.0 - 0.15}] $b [expr {$x + $pitch / 2.0 + 0.15}] $top
-            rect nmos [expr {$x - $l / 2.0}] $b [expr {$x + $l / 2.0}] $top
-            foreach k {-1 1} { contact_strip [expr {$x + $k * $pitch / 2.0}] [expr {$b + 0.07}] [expr {$top - 0.07}] }
-            rect metal1 [expr {$side * ($dummy_x + $pitch / 2.0)}] [expr {$middle - 0.13}] [expr {$side * ($ring_in + 0.23)}] [expr {$middle + 0.13}]
+            set x [expr {$side * ($row_half - $cell_hx)}]
+            set edge [expr {$side * $row_half}]
+            rect metal1 [expr {$x + $side * ($cell_hx - 0.44)}] [expr {$y - 0.3}] [expr {$edge + $side * 0.08}] [expr {$y + 0.3}]
+            rect metal2 [expr {$x - $side * $reach}] [expr {$y - 0.15}] [expr {$edge + $side * 0.1}] [expr {$y + 0.15}]
+            via 1 $edge $y 0.2
+            rect metal1 $edge [expr {$y - 0.15}] [expr {$side * ($ring_in + 0.23)}] [expr {$y + 0.15}]
         }
     }
 
-    # gate heads, buses and their exits
-    # The left dummy takes its gate contact in B gaps and the right one in A gaps, where no bus passes by.
-    set buses {}
-    foreach gap $gaps {
-        lassign $gap load y below above
-        set low [expr {$below >= 0 ? [lindex $bottoms $below] + $w : $y - 0.22}]
-        set high [expr {$above >= 0 ? [lindex $bottoms $above] : $y + 0.22}]
-        set reach_below [expr {$below >= 0 ? [lindex $spans $below] : -1.0}]
-        set reach_above [expr {$above >= 0 ? [lindex $spans $above] : -1.0}]
-        set reach [expr {max($reach_below, $reach_above)}]
-        set side [expr {$load eq "a" ? -1 : 1}]
-        set far [expr {$side * $reach}]
-        set columns {}
-        set owners {}
-        for {set i 0} {$i <= round(2.0 * $reach / $pitch)} {incr i} {
-            set x [expr {-$reach + $i * $pitch}]
-            lappend columns $x
-            lappend owners [load_of $x $pitch]
-        }
-        lappend columns [expr {-$dummy_x}] $dummy_x
-        lappend owners b a
-        set heads {}
-        foreach x $columns owner $owners {
-            set dummy [expr {abs($x) > $dummy_x - 0.01}]
-            set lower [expr {$below >= 0 && ($dummy || abs($x) < $reach_below + 0.01)}]
-            set upper [expr {$above >= 0 && ($dummy || abs($x) < $reach_above + 0.01)}]
-            if {$owner ne $load} {
-                if {$lower} { rect poly [expr {$x - $l / 2.0}] $low [expr {$x + $l / 2.0}] [expr {$low + 0.18}] }
-                if {$upper} { rect poly [expr {$x - $l / 2.0}] [expr {$high - 0.18}] [expr {$x + $l / 2.0}] $high }
-                continue
-            }
-            rect poly [expr {$x - $head}] [expr {$y - 0.15}] [expr {$x + $head}] [expr {$y + 0.15}]
-            if {$lower} { rect poly [expr {$x - $l / 2.0}] $low [expr {$x + $l / 2.0}] $y }
-            if {$upper} { rect poly [expr {$x - $l / 2.0}] $y [expr {$x + $l / 2.0}] $high }
-            lappend heads $x
-            if {!$dummy} {
-                set far [expr {$side < 0 ? max($far, $x) : min($far, $x)}]
-                continue
-            }
-
-            # the dummy's contacts and gate tied together
-            rect metal1 [expr {$x - $pitch / 2.0 - 0.13}] [expr {$y - 0.08}] [expr {$x + $pitch / 2.0 + 0.13}] [expr {$y + 0.08}]
-            foreach k {-1 1} {
-                set xs [expr {$x + $k * $pitch / 2.0}]
-                if {$lower} { rect metal1 [expr {$xs - 0.13}] [expr {$low - 0.07}] [expr {$xs + 0.13}] $y }
-                if {$upper} { rect metal1 [expr {$xs - 0.13}] $y [expr {$xs + 0.13}] [expr {$high + 0.07}] }
-            }
-        }
-        set out [expr {$side * $exit}]
-        rect metal1 $out [expr {$y - 0.08}] [expr {$far - $side * 0.13}] [expr {$y + 0.08}]
-        rect metal1 [expr {$out - 0.15}] [expr {$y - 0.15}] [expr {$out + 0.15}] [expr {$y + 0.15}]
-        rect metal2 [expr {$out - $side * 0.15}] [expr {$y - 0.15}] [expr {$side * $joiner}] [expr {$y + 0.15}]
-        via 1 $out $y 0.2
-        foreach x $heads { rect polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}] }
-        lappend buses $y
-    }
+    # vss line between the rows
+    rect metal1 [expr {-$ring_in - 0.23}] [expr {$yc - 0.15}] [expr {$ring_in + 0.23}] [expr {$yc + 0.15}]
 
     # vss ring, with contacts along its straight sides
-    set bottom [expr {[lindex $gaps 0 1] - 0.08 - $ring_clear}]
-    set top [expr {[lindex $gaps end 1] + 0.08 + $ring_clear}]
     foreach {x1 y1 x2 y2} [list -$ring_in [expr {$bottom - 0.3}] $ring_in $bottom -$ring_in $top $ring_in [expr {$top + 0.3}] \
             [expr {-$ring_in - 0.3}] [expr {$bottom - 0.3}] -$ring_in [expr {$top + 0.3}] \
             $ring_in [expr {$bottom - 0.3}] [expr {$ring_in + 0.3}] [expr {$top + 0.3}]] {
@@ -368,6 +268,7 @@ proc bank {count yc} {
     }
 
     # The joiners span all the buses, A's and B's alike, so that the two are mirror images.
+    set buses [lmap gap $gaps { lindex $gap 1 }]
     set low [tcl::mathfunc::min {*}$buses]
     set high [tcl::mathfunc::max {*}$buses]
     foreach side {-1 1} {
@@ -386,6 +287,11 @@ set switch [magic::gencell_makecell sg13g2::sg13_lv_rfnmos w [expr {$switch_widt
     l $switch_length nf $switch_nf m 1]
 set spare [magic::gencell_makecell sg13g2::sg13_lv_rfnmos w [expr {$switch_width / $switch_fingers}] \
     l $switch_length nf $switch_fingers m 1]
+# Varactor cells: the gate ring takes one via of ours, the guard ring keeps its side contacts, and the
+# source and drain vias are shortened to keep Metal2 clear of that via.
+set varactor_cell [magic::gencell_makecell sg13g2::sg13_lv_rfnmos w $varactor_width l $varactor_length \
+    nf $varactor_fingers m 1 viagate 0 gtc 0 gbc 0 full_metal 0 viasrc 70 viadrn 70]
+lassign [half $varactor_cell] cell_hx cell_hy
 foreach name {rep src diode} { set $name [bias_mos [set ${name}_size]] }
 set sink [bias_mos $sink_size $sink_device]
 set feed [rppd {*}$feed_size 1 0]
@@ -482,7 +388,7 @@ rect metal3 [expr {-$inside}] $vss_low $inside [expr {$vss_low + 0.5}]
 # vertical plan of the RF part
 set feed_hx [expr {[lindex $feed_size 0] / 2.0 + 0.18}]
 set feed_end [expr {[lindex $feed_size 1] / 2.0 + 0.24}]
-lassign [bank_plan $c2_count 0] - - - gaps
+lassign [bank_plan $c2_count 0] - - gaps
 set feed2_join [expr {[lindex $gaps 0 1] - 1.0}]
 set vb_y [expr {$s_low + 2.0}]
 set y2 [expr {$vb_y + max($cpi_hy + 2.0, 2.0 * $feed_end + 0.8 - $feed2_join)}]

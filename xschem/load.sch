@@ -44,9 +44,9 @@ T {2 kOhm, 40 times the} 160 -520 0 0 0.25 0.25 {}
 T {pi node's impedance} 160 -500 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 -600 0 0 {name=MC1
 l=0.25u
-w=1u
-ng=1
-m=31
+w=4u
+ng=4
+m=8
 rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -58,7 +58,7 @@ N 420 -570 420 -550 {}
 C {devices/lab_pin.sym} 420 -550 2 0 {name=l7 lab=vrf}
 N 420 -600 460 -600 {}
 C {devices/lab_pin.sym} 460 -600 2 0 {name=l8 lab=vss}
-T {C1 bank, one-finger cells of 1 um:} 360 -520 0 0 0.25 0.25 {}
+T {C1 bank, 8 rfnmos cells of 4 fingers of 1 um:} 360 -520 0 0 0.25 0.25 {}
 T {0.25 um: ratio 2.9 at a Q of 3 to 10} 360 -500 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=Cpi
 model=cap_cmim
@@ -87,9 +87,9 @@ C {devices/lab_pin.sym} 800 -550 2 0 {name=l12 lab=n2}
 T {2 kOhm, as Rfeed_a} 760 -520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 -600 0 0 {name=MC2
 l=0.25u
-w=1u
-ng=1
-m=53
+w=4u
+ng=4
+m=13
 rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -101,7 +101,7 @@ N 1020 -570 1020 -550 {}
 C {devices/lab_pin.sym} 1020 -550 2 0 {name=l15 lab=vrf}
 N 1020 -600 1060 -600 {}
 C {devices/lab_pin.sym} 1060 -600 2 0 {name=l16 lab=vss}
-T {C2 bank, the same cell;} 960 -520 0 0 0.25 0.25 {}
+T {C2 bank, 13 of the same cell;} 960 -520 0 0 0.25 0.25 {}
 T {its size sets the pi's asymmetry} 960 -500 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 -600 0 0 {name=Msw
 l=0.13u
