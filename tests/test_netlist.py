@@ -1,6 +1,6 @@
 import pytest
 
-from rfmeas.netlist import merge_copies
+from rfmeas.netlist import merge_copies, mos_count
 
 FINGER = "X{} vrf n1a vrf vss sg13_lv_nmos ad=0.19p pd=1.38u as=0 ps=0 w=1u l=0.25u pre_layout=0 rfmode=1"
 
@@ -31,3 +31,14 @@ def test_other_lines_stay():
 def test_merge_fails_on_a_bad_count():
     with pytest.raises(ValueError):
         merge_copies(FINGER.format(1) + " m=two\n")
+
+
+def test_count_sees_copies():
+    text = "\n".join([FINGER.format(1) + " m=3", FINGER.format(2), "XCin rf n1 cap_cmim w=14.7u l=14.7u m=2"]) + "\n"
+    assert mos_count(text) == (2, 4)
+    assert mos_count(merge_copies(text)) == (1, 4)
+
+
+def test_count_fails_on_a_bad_count():
+    with pytest.raises(ValueError):
+        mos_count(FINGER.format(1) + " m=0\n")
