@@ -197,12 +197,50 @@ once per instance, and on the replica alone that is 0.52 mV, which no width redu
 units are 2 um x 30.6 um (4.0 kOhm), and their output sigma is 0.53 mV in a 200-seed run of the
 ladder, against 1.13 mV before.
 
-The mismatch bench runs the extracted load pair with its identical fingers merged into m, as the
-corner benches do. Read finger by finger, the operating points of the sample runs took one to
-three minutes per state (mismatch, typ, working state of commit ace99e8), too slow for 20 samples
-in CI. A merged group shares one length and width draw, which overstates that term, so the
-mismatch rows are pessimistic. Even so the worst state's sigma over 20 samples is 1.37 degrees and
-0.22 dB (mismatch, CI run of commit 0ddde41).
+The kit draws each instance's length and width error once (sigma 2 nm in length), and the m
+copies of one instance share that draw. Fingers that are drawn apart and extracted as separate
+instances draw independently, so a bank of N drawn units carries a relative length error of
+2 nm / L / sqrt(N). At L = 0.25 um a single unit gives 0.8%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Drawn units N
+     - Length sigma
+     - Relative
+   * - C1 bank
+     - 31
+     - 0.36 nm
+     - 0.14%
+   * - C2 bank
+     - 53
+     - 0.27 nm
+     - 0.11%
+   * - rf_bias replica
+     - 80
+     - 0.22 nm
+     - 0.09%
+
+On vrf, the replica's length term falls from 0.52 mV (the schematic's single instance) to about
+0.06 mV in the drawn block.
+
+The mismatch bench includes the extraction as it stands, so every varactor unit, switch finger and
+replica finger is its own instance (422 MOS instances, against 60 in the merged netlist). The
+nominal table search and the corner benches keep the merged netlist. Read finger by finger with
+ngspice's default options, one sample's 16 states took 8.3 minutes (hand run at typ, seed 7, commit
+4dd13bb). Sparse 1.3 spent seconds reordering the 12k-equation matrix at each operating point, and
+with the replica's fingers apart under mismatch Newton needs 35 to 230 iterations (seeds 7, 11 and
+12), so the default itl1 of 100 sent half the states into gmin stepping of over 1000 iterations.
+The sample deck now sets klu and itl1=400 and runs each distinct code pair once, at 39 GHz only. It
+takes about 20 s, and its S21 agrees with the Sparse run to 1e-4 degrees. Most of a sample's time
+is now the table search on the merged netlist (about 2 minutes).
+
+Over 20 samples (``signoff sim signoff/rigduo.toml mismatch --corner typ``, commit 13dbfb5) the
+phase sigma lies between 0.19 degrees (state 8) and 0.96 degrees (state 5), and the gain sigma
+between 0.05 dB and 0.19 dB (state 2). With merged fingers the worst state had 1.37 degrees and
+0.22 dB (mismatch, CI run of commit 0ddde41). The run took 11 minutes, with the sign-off command
+running eight samples at a time.
 
 Control settling
 ----------------

@@ -251,11 +251,11 @@ Review of the revised plan
      - m copies share one channel-length draw, so the mismatch row would flip between
        schematic and layout.
      - serious
-     - Not fixed yet. The mismatch bench runs the extracted load pair with identical fingers
-       merged into m, because the operating points of the finger-by-finger netlist took
-       minutes per state. Each merged group shares one length and width draw, which
-       overstates that term.
-     - mismatch rows; listed as open
+     - Fixed. The mismatch bench includes the extraction as it stands, so every drawn
+       varactor unit and replica finger draws its own length, and only the table search
+       keeps the merged netlist. KLU and itl1=400 bring a sample's operating points from
+       minutes per state to about 20 s for all 16.
+     - mismatch rows; length budget per bank in the design notes
    * - G5
      - NQS cells, drawn cells and transistor searches cost CI time.
      - serious
