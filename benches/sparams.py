@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rfmeas import loss_figures, phase_error_at, raw_to_touchstone, search_conditions  # noqa: E402
 from rfmeas.channel import (BAND_BIT, LOGIC_HIGH, PORTS, STATES, alter_codes, code_sources, includes,  # noqa: E402
                             run_ngspice, signoff_inputs, standalone_inputs)
+from rfmeas.figures import BANDS  # noqa: E402
 from rfmeas.search import search_table, write_table  # noqa: E402
 
 SWEEP = "sp lin 301 26e9 41e9"
@@ -74,6 +75,10 @@ def main():
         print(f"{band} state errors (deg): " + " ".join(f"{error:+.1f}" for error in errors))
         figures = loss_figures(networks, band)
         print(f"rms_error_{FIGURE_NAMES[band]}_deg = {rms:.4f}")
+        band_rms = [phase_error_at(networks, frequency)[1] for frequency in BANDS[band]]
+        print(f"{band} RMS error at " + ", ".join(f"{frequency / 1e9:g} GHz {value:.2f}"
+                                                 for frequency, value in zip(BANDS[band], band_rms)) + " deg")
+        print(f"rms_error_{band}_band_deg = {max(band_rms):.4f}")
         print(f"loss_mean_{band}_db = {figures.mean_loss_db:.4f}")
         print(f"loss_spread_{band}_db = {figures.loss_deviation_db:.4f}")
         print(f"return_loss_{band}_db = {figures.return_loss_db:.4f}")

@@ -126,7 +126,7 @@ typical figures to 36.5 and 14.8 degrees. The layout has to be tuned together wi
 which was not done yet.
 
 Loss stays 2 to 9 dB above the 11 dB row in every attempt. The review's probes expected about
-17 dB at 28 GHz, and lossless varactors lifted their worst state only to |Gamma| 0.26 to 0.46. A
+17 dB at 28 GHz, and lossless varactors lifted their worst state only to a reflection magnitude of 0.26 to 0.46. A
 load that reaches every phase with a capacitance ratio near 2.5 must sit near its resonances,
 where the coils' Q of 12 and the varactors' Q of 3 to 9 set the loss. We take the loss rows to be
 out of reach on this kit's varactor, and they stay listed as open with these records.

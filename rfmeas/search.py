@@ -7,6 +7,7 @@ import numpy as np
 from .channel import BAND_BIT, LOGIC_HIGH, PORTS, code_sources, includes
 from .runner import run_ngspice
 from .figures import BANDS, STATE_STEP_DEG, STATES, wrap180
+from .foot import foot_codes
 from .header import search_conditions, search_header
 
 CODES = 32
@@ -144,13 +145,14 @@ def _score(phases, losses, centre):
     return float(weighted), float(rms[centre]), float(deviation)
 
 
-def choose_states(frequencies, s, band, slope_cap=SLOPE_CAP_DEG_PER_V):
+def choose_states(frequencies, s, band, slope_cap=SLOPE_CAP_DEG_PER_V, foot=()):
     """16 code pairs (state order) for one band.
 
-    Only pairs whose phase slope at the band centre is within slope_cap take part. State k
-    aims at phase0 + k x 22.5 degrees at every judged frequency of the band. A set's cost is
-    its weighted RMS error plus DEG_PER_DB for each dB that a state's loss, at any judged
-    frequency, lies more than LOSS_MARGIN_DB from the set's mean there. We scan phase0 and
+    Only pairs whose phase slope at the band centre is within slope_cap, and with neither
+    code in foot, take part. State k aims at phase0 + k x 22.5 degrees at every judged
+    frequency of the band. A set's cost is its weighted RMS error plus DEG_PER_DB for each dB
+    that a state's loss, at any judged frequency, lies more than LOSS_MARGIN_DB from the
+    set's mean there. We scan phase0 and
     the loss level at the centre, take the smallest slope among near ties, then refine one
     state at a time against the whole cost.
     """
@@ -161,9 +163,12 @@ def choose_states(frequencies, s, band, slope_cap=SLOPE_CAP_DEG_PER_V):
     loss_all = -20 * np.log10(np.abs(s[:, :, judged, 1, 0])).reshape(CODES * CODES, -1)
     slope_all = phase_slope(np.degrees(np.angle(s[:, :, centre_index, 1, 0]))).ravel()
 
-    allowed = np.flatnonzero(slope_all <= slope_cap)
+    codes = np.arange(CODES)
+    off_foot = ~np.isin(codes, list(foot))
+    usable = (off_foot[:, None] & off_foot[None, :]).ravel()
+    allowed = np.flatnonzero((slope_all <= slope_cap) & usable)
     if allowed.size < STATES:
-        raise ValueError(f"only {allowed.size} code pairs lie within the {slope_cap:g} deg/V slope cap")
+        raise ValueError(f"only {allowed.size} code pairs lie within the {slope_cap:g} deg/V slope cap and off the foot")
     phases, loss, slope = phase_all[allowed], loss_all[allowed], slope_all[allowed]
     phase = phases[:, centre]
 
@@ -226,7 +231,8 @@ def search_band(band, header_path, cells_path, folder):
     run_ngspice(deck, folder / f"search_{band}.log")
     points = int(SWEEPS[band].split()[2])
     frequencies, s = read_grid(folder / raw, points)
-    states = choose_states(frequencies, s, band)
+    foot = foot_codes(header_path, cells_path, folder)
+    states = choose_states(frequencies, s, band, foot=foot)
     slopes = state_slopes(frequencies, s, band, states)
     print(f"{band} search: code_a/code_b (slope deg/V) " +
           " ".join(f"{a}/{b} ({slope:.0f})" for (a, b), slope in zip(states, slopes)))

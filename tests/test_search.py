@@ -122,3 +122,12 @@ def test_band_edges_weigh_in():
     states = choose_states(FREQUENCIES, s, "n260")
 
     assert all(a >= 16 for a, _ in states)
+
+
+def test_foot_codes_are_never_held():
+    codes_a, codes_b = np.meshgrid(np.arange(CODES), np.arange(CODES), indexing="ij")
+    # the exact phases sit at a = 0..15 with b = 13, the foot; off it every pair is 4 degrees out
+    phase = np.where(codes_b == 13, 22.5 * codes_a, 22.5 * codes_a + 4.0)
+    states = choose_states(FREQUENCIES, grid(phase), "n260", foot=[13, 14])
+
+    assert all(a not in (13, 14) and b not in (13, 14) for a, b in states)
