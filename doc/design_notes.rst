@@ -193,9 +193,10 @@ Mismatch
 The tap resistors are now 2 um wide and the diode 40 um x 2 um. From single-offset sensitivities
 sigma(vrf) is 0.42 mV (replica 61%, diode 19%, Rtop 9%), within the 0.5 mV budgeted. A 300-seed
 Monte Carlo with the kit's full mismatch gives 0.63 mV, because the kit draws a 2 nm length error
-once per instance, and on the replica alone that is 0.52 mV, which no width reduces. The DAC
-units are 2 um x 30.6 um (4.0 kOhm), and their output sigma is 0.53 mV in a 200-seed run of the
-ladder, against 1.13 mV before.
+once per instance, and on the replica alone that is 0.52 mV, which no width reduces. The R-2R
+DAC of the first cut used units of 2 um x 30.6 um (4.0 kOhm), and its output sigma was 0.53 mV in a
+200-seed run of the ladder, against 1.13 mV before. The binary-weighted DAC that replaced it (see
+Control settling) keeps the unit width.
 
 The kit draws each instance's length and width error once (sigma 2 nm in length), and the m
 copies of one instance share that draw. Fingers that are drawn apart and extracted as separate
@@ -246,12 +247,93 @@ Control settling
 ----------------
 
 The DC blocks put Cin and Cpi on the control nodes behind the 2 kOhm feeds, so va carries about
-2.4 pF and vb about 1.9 pF. The DAC ladders (R = 4 kOhm) give time constants near 10 and 8 ns
-at typical. That is too slow at the slow corners: 100 ns after the strobe of the largest step, va
-is still 8.3 mV and vb 7.0 mV from their final values at ss_hot, and the phase 4.07 degrees (3.31
-at ss_cold, 1.21 at typical; beam, CI run of commit 0ddde41). vrf settles to within 0.1 mV. The
-settling row is open. Smaller blocks cost coverage, so the fix belongs with the retuning of the
-loads against the layout.
+2.4 pF and vb about 1.9 pF. The largest step of the table (codes 19/31 to 30/17 and back) moves va
+up and vb down, and that excites the slow mode. The Cpi of both loads sits between n1, which va
+reaches through the transformer's primary, and n2, which vb feeds, so a step of va against vb
+charges 1.7 pF through both DAC outputs and both pairs of feeds in series. With the first cut's
+R-2R ladders (R = 4 kOhm) this mode had a time constant of 21 ns at typical and 25 ns at ss_hot
+and ss_cold. 100 ns after the strobe, va and vb were still 8.3 mV and 7.0 mV from their final
+values at ss_hot, and the phase error was 4.07 degrees (3.31 at ss_cold, 1.21 at typical; beam, CI
+run of commit 0ddde41).
+
+The control step deck (benches/control_step.py) runs the whole top on the extracted load pair
+without a carrier and steps the codes through the logic's output buffers. In it n1 and n2 settle
+with the same time constant and opposite signs, vrf stays within 0.05 mV, and halving Cpi removes
+the tail. The DAC output resistance and Cpi therefore set the mode. The 1.08 V logic level plays
+no part, because the DAC drivers run from vref.
+
+A smaller ladder R was not an option. The ladders draw most of dc_power (0.36 of the 0.42 mW at
+codes 19/31 at typical, by the ladder formula), so an R-2R ladder with R = 2 kOhm would have taken
+the worst entry's 0.505 mW well past 0.6 mW. dac5
+is now a binary-weighted resistor DAC with a 2 kOhm output at every code. Leg k is 64 kOhm / 2^k,
+and a 64 kOhm termination leg to vss keeps the output at vref code / 32. Such a DAC draws
+v (vref - v) / Rout from vref, at most 0.18 mW at code 16, where the R-2R ladder of 4 kOhm drew
+0.24 mW. The drivers are scaled with their legs, so Ron is 1.1% of every leg, and the termination
+leg has an NMOS of the LSB driver's size in series. This also took the worst INL from 0.13 to
+0.01 LSB (dac5 check at typical, hand run on the working state of this change), because the R-2R
+termination had no driver resistance to match its legs.
+
+The control step deck gives the figures below (hand runs on the working state of this change).
+The phase bound multiplies each gate voltage's residual by the slope cap of 1000 deg/V and adds
+the two. It is pessimistic: before the change it gave 19.5 degrees at ss_hot where the beam bench
+measured 4.07.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DAC
+     - Time constant (ns)
+     - va / vb residual at 100 ns (mV)
+     - n1 / n2 gate residual at 100 ns (mV)
+     - Phase bound (deg)
+     - Power at 19/31 (mW)
+   * - typ
+     - R-2R, 4 kOhm
+     - 21.1
+     - 3.72 / 3.27
+     - 4.58 / 4.06
+     - 8.63
+     - 0.424
+   * - typ
+     - binary, 2 kOhm
+     - 11.9
+     - 0.10 / 0.09
+     - 0.13 / 0.16
+     - 0.28
+     - 0.266
+   * - ss_hot
+     - R-2R, 4 kOhm
+     - 25.6
+     - 8.47 / 7.34
+     - 10.49 / 9.08
+     - 19.5
+     - 0.381
+   * - ss_hot
+     - binary, 2 kOhm
+     - 14.8
+     - 0.47 / 0.41
+     - 0.66 / 0.65
+     - 1.29
+     - 0.238
+   * - ss_cold
+     - R-2R, 4 kOhm
+     - 25.2
+     - 7.89 / 6.85
+     - 9.77 / 8.49
+     - 18.2
+     - 0.383
+   * - ss_cold
+     - binary, 2 kOhm
+     - 14.6
+     - 0.42 / 0.36
+     - 0.58 / 0.56
+     - 1.14
+     - 0.238
+
+The deck's va and vb residuals before the change agree with the beam bench's tails at ss_hot
+(8.5 and 7.3 mV against 8.3 and 7.0 mV). The DAC's output sigma under mismatch has not been run
+again for the binary legs, and neither have the mismatch rows.
 
 State table search
 ------------------

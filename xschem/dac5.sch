@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {dac5: 5-bit R-2R DAC on the vref rail} -300 -1100 0 0 0.5 0.5 {}
+T {dac5: 5-bit binary-weighted resistor DAC on the vref rail} -300 -1100 0 0 0.5 0.5 {}
 T {Each bit passes two inverters, so a high d drives its leg to vref and out rises with the code.} -300 -1040 0 0 0.3 0.3 {}
-T {Unit R is 70/w + 260 l/(w + 6 nm) ohm with b = 0 (PDK formula), 4.00 kOhm at w = 2 um and l = 30.6 um.} -300 -1010 0 0 0.3 0.3 {}
-T {Every 2R is two units in series, so the 2:1 ratio holds with the contact resistance included.} -300 -980 0 0 0.3 0.3 {}
-T {Units are 2 um by 30.6 um to hold the output sigma within 0.8 mV (0.53 mV at code 16, 200 mismatch samples at typ).} -300 -950 0 0 0.3 0.3 {}
-T {Units of 1 um by 15.21 um gave 1.13 mV. Widening also cuts the 10 nm edge term, which falls faster than the sheet term.} -300 -920 0 0 0.3 0.3 {}
+T {Leg k is 64k/2^k and the termination leg 64k to vss, so out is vref code/32 behind 2 kOhm at every code.} -300 -1010 0 0 0.3 0.3 {}
+T {Rout = 2 kOhm sets the slow mode of va against vb through the Cpi of both loads. The R-2R ladder of 4 kOhm left it at 25 ns at ss, too slow for 2 degrees at 100 ns.} -300 -980 0 0 0.3 0.3 {}
+T {A binary ladder draws v (vref - v)/Rout, 0.18 mW at code 16, where an R-2R of the same Rout would draw 0.48 mW.} -300 -950 0 0 0.3 0.3 {}
+T {Unit R is 70/w + 260 l/(w + 6 nm) ohm with b = 0 (PDK formula), 4.00 kOhm at w = 2 um and l = 30.6 um. Leg lengths hold the 2:1 steps with the contact term included. Legs stay 2 um wide for matching, the width that gave the R-2R 0.53 mV of output sigma.} -300 -920 0 0 0.3 0.3 {}
+T {Drivers scale with their legs, so Ron is 1.1% of every leg and of the termination's NMOS.} -300 -890 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -240 -360 0 0 {name=p1 lab=d0 sim_pinnumber=1}
 C {devices/ipin.sym} -240 -320 0 0 {name=p2 lab=d1 sim_pinnumber=2}
 C {devices/ipin.sym} -240 -280 0 0 {name=p3 lab=d2 sim_pinnumber=3}
@@ -52,15 +53,15 @@ T {small, input under 3 fF} 240 -130 0 0 0.25 0.25 {}
 N 300 -280 520 -280 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -340 0 0 {name=MP_drive0
 l=0.13u
-w=11u
-ng=4
+w=2.75u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -220 0 0 {name=MN_drive0
 l=0.13u
-w=4u
-ng=2
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -79,14 +80,14 @@ N 600 -150 700 -150 {}
 N 600 -220 700 -220 {}
 N 700 -220 700 -150 {}
 C {devices/lab_pin.sym} 700 -150 2 0 {name=l5 lab=vss}
-T {Ron 180 ohm, as the NMOS} 540 -460 0 0 0.25 0.25 {}
-T {Ron 180 ohm, 2.3% of 2R} 540 -130 0 0 0.25 0.25 {}
+T {Ron 720 ohm, as the NMOS} 540 -460 0 0 0.25 0.25 {}
+T {Ron 720 ohm, 1.1% of the leg} 540 -130 0 0 0.25 0.25 {}
 N 600 -280 780 -280 {}
 N 780 -280 780 -570 {}
 C {sg13g2_pr/rppd.sym} 780 -740 0 0 {name=Rleg0_a
 w=2u
-l=30.6u
-value=4k
+l=246.69u
+value=32k
 model=rppd
 body=vss
 spiceprefix=X
@@ -94,8 +95,8 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 780 -600 0 0 {name=Rleg0_b
 w=2u
-l=30.6u
-value=4k
+l=246.69u
+value=32k
 model=rppd
 body=vss
 spiceprefix=X
@@ -103,7 +104,7 @@ b=0
 m=1}
 N 780 -800 780 -770 {}
 N 780 -710 780 -630 {}
-T {2R, two units} 610 -680 0 0 0.25 0.25 {}
+T {64k leg, two halves} 610 -680 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 920 -280 0 0 {name=l6 lab=d1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 -340 0 0 {name=MP_input1
 l=0.13u
@@ -139,15 +140,15 @@ T {small, input under 3 fF} 940 -130 0 0 0.25 0.25 {}
 N 1000 -280 1220 -280 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -340 0 0 {name=MP_drive1
 l=0.13u
-w=11u
-ng=4
+w=5.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -220 0 0 {name=MN_drive1
 l=0.13u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -166,14 +167,14 @@ N 1300 -150 1400 -150 {}
 N 1300 -220 1400 -220 {}
 N 1400 -220 1400 -150 {}
 C {devices/lab_pin.sym} 1400 -150 2 0 {name=l10 lab=vss}
-T {Ron 180 ohm, as the NMOS} 1240 -460 0 0 0.25 0.25 {}
-T {Ron 180 ohm, 2.3% of 2R} 1240 -130 0 0 0.25 0.25 {}
+T {Ron 360 ohm, as the NMOS} 1240 -460 0 0 0.25 0.25 {}
+T {Ron 360 ohm, 1.1% of the leg} 1240 -130 0 0 0.25 0.25 {}
 N 1300 -280 1480 -280 {}
 N 1480 -280 1480 -570 {}
 C {sg13g2_pr/rppd.sym} 1480 -740 0 0 {name=Rleg1_a
 w=2u
-l=30.6u
-value=4k
+l=123.21u
+value=16k
 model=rppd
 body=vss
 spiceprefix=X
@@ -181,8 +182,8 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 1480 -600 0 0 {name=Rleg1_b
 w=2u
-l=30.6u
-value=4k
+l=123.21u
+value=16k
 model=rppd
 body=vss
 spiceprefix=X
@@ -190,7 +191,7 @@ b=0
 m=1}
 N 1480 -800 1480 -770 {}
 N 1480 -710 1480 -630 {}
-T {2R, two units} 1310 -680 0 0 0.25 0.25 {}
+T {32k leg, two halves} 1310 -680 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1620 -280 0 0 {name=l11 lab=d2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -340 0 0 {name=MP_input2
 l=0.13u
@@ -254,13 +255,13 @@ N 2000 -220 2100 -220 {}
 N 2100 -220 2100 -150 {}
 C {devices/lab_pin.sym} 2100 -150 2 0 {name=l15 lab=vss}
 T {Ron 180 ohm, as the NMOS} 1940 -460 0 0 0.25 0.25 {}
-T {Ron 180 ohm, 2.3% of 2R} 1940 -130 0 0 0.25 0.25 {}
+T {Ron 180 ohm, 1.1% of the leg} 1940 -130 0 0 0.25 0.25 {}
 N 2000 -280 2180 -280 {}
 N 2180 -280 2180 -570 {}
 C {sg13g2_pr/rppd.sym} 2180 -740 0 0 {name=Rleg2_a
 w=2u
-l=30.6u
-value=4k
+l=61.47u
+value=8k
 model=rppd
 body=vss
 spiceprefix=X
@@ -268,8 +269,8 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 2180 -600 0 0 {name=Rleg2_b
 w=2u
-l=30.6u
-value=4k
+l=61.47u
+value=8k
 model=rppd
 body=vss
 spiceprefix=X
@@ -277,7 +278,7 @@ b=0
 m=1}
 N 2180 -800 2180 -770 {}
 N 2180 -710 2180 -630 {}
-T {2R, two units} 2010 -680 0 0 0.25 0.25 {}
+T {16k leg, two halves} 2010 -680 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 2320 -280 0 0 {name=l16 lab=d3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -340 0 0 {name=MP_input3
 l=0.13u
@@ -315,14 +316,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -340 0 0 {name=MP_drive3
 l=0.13u
 w=11u
 ng=4
-m=1
+m=2
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2680 -220 0 0 {name=MN_drive3
 l=0.13u
 w=4u
 ng=2
-m=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X}
 N 2700 -310 2700 -280 {}
@@ -340,8 +341,8 @@ N 2700 -150 2800 -150 {}
 N 2700 -220 2800 -220 {}
 N 2800 -220 2800 -150 {}
 C {devices/lab_pin.sym} 2800 -150 2 0 {name=l20 lab=vss}
-T {Ron 180 ohm, as the NMOS} 2640 -460 0 0 0.25 0.25 {}
-T {Ron 180 ohm, 2.3% of 2R} 2640 -130 0 0 0.25 0.25 {}
+T {Ron 90 ohm, as the NMOS} 2640 -460 0 0 0.25 0.25 {}
+T {Ron 90 ohm, 1.1% of the leg} 2640 -130 0 0 0.25 0.25 {}
 N 2700 -280 2880 -280 {}
 N 2880 -280 2880 -570 {}
 C {sg13g2_pr/rppd.sym} 2880 -740 0 0 {name=Rleg3_a
@@ -364,7 +365,7 @@ b=0
 m=1}
 N 2880 -800 2880 -770 {}
 N 2880 -710 2880 -630 {}
-T {2R, two units} 2710 -680 0 0 0.25 0.25 {}
+T {8k leg, two units} 2710 -680 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 3020 -280 0 0 {name=l21 lab=d4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -340 0 0 {name=MP_input4
 l=0.13u
@@ -402,14 +403,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3380 -340 0 0 {name=MP_drive4
 l=0.13u
 w=11u
 ng=4
-m=1
+m=4
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3380 -220 0 0 {name=MN_drive4
 l=0.13u
 w=4u
 ng=2
-m=1
+m=4
 model=sg13_lv_nmos
 spiceprefix=X}
 N 3400 -310 3400 -280 {}
@@ -427,35 +428,35 @@ N 3400 -150 3500 -150 {}
 N 3400 -220 3500 -220 {}
 N 3500 -220 3500 -150 {}
 C {devices/lab_pin.sym} 3500 -150 2 0 {name=l25 lab=vss}
-T {Ron 180 ohm, as the NMOS} 3340 -460 0 0 0.25 0.25 {}
-T {Ron 180 ohm, 2.3% of 2R} 3340 -130 0 0 0.25 0.25 {}
+T {Ron 45 ohm, as the NMOS} 3340 -460 0 0 0.25 0.25 {}
+T {Ron 45 ohm, 1.1% of the leg} 3340 -130 0 0 0.25 0.25 {}
 N 3400 -280 3580 -280 {}
 N 3580 -280 3580 -570 {}
 C {sg13g2_pr/rppd.sym} 3580 -740 0 0 {name=Rleg4_a
 w=2u
 l=30.6u
-value=4k
+value=2k
 model=rppd
 body=vss
 spiceprefix=X
 b=0
-m=1}
+m=2}
 C {sg13g2_pr/rppd.sym} 3580 -600 0 0 {name=Rleg4_b
 w=2u
 l=30.6u
-value=4k
+value=2k
 model=rppd
 body=vss
 spiceprefix=X
 b=0
-m=1}
+m=2}
 N 3580 -800 3580 -770 {}
 N 3580 -710 3580 -630 {}
-T {2R, two units} 3410 -680 0 0 0.25 0.25 {}
+T {4k leg, two units of m=2} 3410 -680 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 480 -740 0 0 {name=Rterm_a
 w=2u
-l=30.6u
-value=4k
+l=246.69u
+value=32k
 model=rppd
 body=vss
 spiceprefix=X
@@ -463,8 +464,8 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 480 -600 0 0 {name=Rterm_b
 w=2u
-l=30.6u
-value=4k
+l=246.69u
+value=32k
 model=rppd
 body=vss
 spiceprefix=X
@@ -473,59 +474,35 @@ m=1}
 N 480 -800 480 -770 {}
 N 480 -710 480 -630 {}
 N 480 -570 480 -540 {}
-C {devices/lab_pin.sym} 480 -540 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -510 0 0 {name=MN_term
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 420 -510 440 -510 {}
+C {devices/lab_pin.sym} 420 -510 0 0 {name=l28 lab=vref}
+N 480 -510 560 -510 {}
+C {devices/lab_pin.sym} 560 -510 2 0 {name=l29 lab=vss}
+N 480 -480 480 -450 {}
+C {devices/lab_pin.sym} 480 -450 0 0 {name=l26 lab=vss}
 N 480 -800 780 -800 {}
-T {2R termination} 290 -680 0 0 0.25 0.25 {}
-T {units 2 x 30.6 um,} 290 -640 0 0 0.25 0.25 {}
-T {sized for mismatch} 290 -620 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1130 -800 1 0 {name=Rseries1
-w=2u
-l=30.6u
-value=4k
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
+T {64k termination} 290 -680 0 0 0.25 0.25 {}
+T {on an NMOS as the} 290 -640 0 0 0.25 0.25 {}
+T {LSB driver has} 290 -620 0 0 0.25 0.25 {}
+N 1100 -800 1160 -800 {}
 N 780 -800 1100 -800 {}
 N 1160 -800 1480 -800 {}
-T {R, one unit} 1090 -900 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1830 -800 1 0 {name=Rseries2
-w=2u
-l=30.6u
-value=4k
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
+N 1800 -800 1860 -800 {}
 N 1480 -800 1800 -800 {}
 N 1860 -800 2180 -800 {}
-T {R, one unit} 1790 -900 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2530 -800 1 0 {name=Rseries3
-w=2u
-l=30.6u
-value=4k
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
+N 2500 -800 2560 -800 {}
 N 2180 -800 2500 -800 {}
 N 2560 -800 2880 -800 {}
-T {R, one unit} 2490 -900 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 3230 -800 1 0 {name=Rseries4
-w=2u
-l=30.6u
-value=4k
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
+N 3200 -800 3260 -800 {}
 N 2880 -800 3200 -800 {}
 N 3260 -800 3580 -800 {}
-T {R, one unit} 3190 -900 0 0 0.25 0.25 {}
 N 3580 -800 3780 -800 {}
 N 3780 -800 3900 -800 {}
 C {devices/capa.sym} 3780 -770 0 0 {name=Cwire_out
