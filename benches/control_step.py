@@ -36,16 +36,16 @@ def code_pwl(bit, first, second, vdd):
     return " ".join(f"{t * 1e9:.3f}n {v:g}" for t, v in points)
 
 
-def deck(header, cells, vdd, gate_a, gate_b, data_file):
+def deck(header, cells, vdd, gate_a, gate_b, data_file, first, second):
     sources = []
     for name, index in (("a", 0), ("b", 1)):
         for bit in range(5):
             node = f"{name}{bit}"
-            sources.append(f"V{node} {node}_q 0 PWL({code_pwl(bit, FIRST[index], SECOND[index], vdd)})")
+            sources.append(f"V{node} {node}_q 0 PWL({code_pwl(bit, first[index], second[index], vdd)})")
             sources.append(f"Xbuffer_{node} {node} {node}_q vdd_logic 0 sg13g2_buf_1")
     stop = STEP_AT + 2 * HOLD
     probes = ["xdut.va", "xdut.vb", "xdut.vrf", "xdut.n1a", f"xdut.{gate_a}", "xdut.n1b", f"xdut.{gate_b}"]
-    return f"""* Rigduo control step, codes {FIRST[0]}/{FIRST[1]} to {SECOND[0]}/{SECOND[1]} and back, no carrier
+    return f"""* Rigduo control step, codes {first[0]}/{first[1]} to {second[0]}/{second[1]} and back, no carrier
 .include {header}
 .include {cells}
 .include {ROOT / 'spice' / 'rigduo.spice'}
@@ -94,6 +94,8 @@ def main():
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--schematic", action="store_true", help="the load pair's schematic, not its extraction")
     parser.add_argument("--out", default="build/control_step")
+    parser.add_argument("--codes", type=int, nargs=4, default=[*FIRST, *SECOND], metavar=("A1", "B1", "A2", "B2"),
+                        help="code_a and code_b before and after the step")
     arguments = parser.parse_args()
 
     entry = corner(arguments.corner)
@@ -114,7 +116,8 @@ def main():
 
     data_file = "step.txt"
     deck_file = folder / "step.sp"
-    deck_file.write_text(deck(header, cells, float(entry["vdd"]), gate_a, gate_b, data_file))
+    deck_file.write_text(deck(header, cells, float(entry["vdd"]), gate_a, gate_b, data_file,
+                               arguments.codes[:2], arguments.codes[2:]))
     try:
         runner.run_ngspice(deck_file)
     except runner.NgspiceError as error:
@@ -136,7 +139,8 @@ def main():
         "vrf": vrf,
     }
 
-    print(f"control_step: corner {arguments.corner}, {'schematic' if arguments.schematic else 'extracted'} load pair")
+    print(f"control_step: corner {arguments.corner}, {'schematic' if arguments.schematic else 'extracted'} load pair, "
+          f"codes {arguments.codes[0]}/{arguments.codes[1]} to {arguments.codes[2]}/{arguments.codes[3]}")
     worst = 0.0
     for label, strobe in (("up", STEP_AT), ("down", STEP_AT + HOLD)):
         results = {node: settling(time, trace, strobe) for node, trace in nodes.items()}

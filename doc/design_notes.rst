@@ -332,8 +332,9 @@ measured 4.07.
      - 0.238
 
 The deck's va and vb residuals before the change agree with the beam bench's tails at ss_hot
-(8.5 and 7.3 mV against 8.3 and 7.0 mV). The DAC's output sigma under mismatch has not been run
-again for the binary legs, and neither have the mismatch rows.
+(8.5 and 7.3 mV against 8.3 and 7.0 mV). Under the kit's mismatch the DAC output sigma at code 16 is
+0.41 mV, against 0.54 mV for the R-2R ladder (200 seeds each, DAC alone at typical, hand runs on
+the working state of this change). The mismatch rows have not been run on this change.
 
 State table search
 ------------------
