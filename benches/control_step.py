@@ -17,7 +17,7 @@ EXTRACTED = ROOT / "build" / "extracted" / "load_pair.spice"
 OTHER_LEAVES = ("coupler", "dac5", "band_driver")
 CELL_LIBRARY = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# the beam bench's largest step at 39 GHz, and its way back
+# largest step of the CI run's table, and its way back
 FIRST = (19, 31)
 SECOND = (30, 17)
 STEP_AT = 20e-9

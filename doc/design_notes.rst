@@ -331,6 +331,16 @@ measured 4.07.
      - 1.14
      - 0.238
 
+With the binary DAC the beam bench gives 0.64 degrees at ss_hot (``signoff sim
+signoff/rigduo.toml beam --corner ss_hot`` on the working state of commit 3aa6dca), with tails
+of 0.95 mV on va, 0.86 mV on vb and 0.38 mV on vrf, all 32 entries applied, and 0.385 mW of
+supply power at the worst entry. The search found a different table at this change, so the
+largest step was 31/0 to 0/18, which crosses the bands, and then 0/18 to 23/0. The deck gives
+0.89, 0.78 and 0.39 mV for the first of these. That step is large enough to show a second,
+smaller tail on vrf (37 ns), which the va swing kicks through the channels of the C1 banks.
+ss_cold and typical were not run in the beam bench, and neither was dc_power at typical. By the
+DAC formula the worst entry at typical cannot exceed about 0.43 mW.
+
 The deck's va and vb residuals before the change agree with the beam bench's tails at ss_hot
 (8.5 and 7.3 mV against 8.3 and 7.0 mV). Under the kit's mismatch the DAC output sigma at code 16 is
 0.41 mV, against 0.54 mV for the R-2R ladder (200 seeds each, DAC alone at typical, hand runs on
