@@ -264,16 +264,16 @@ no part, because the DAC drivers run from vref.
 
 A smaller ladder R was not an option. The ladders draw most of dc_power (0.36 of the 0.42 mW at
 codes 19/31 at typical, by the ladder formula), so an R-2R ladder with R = 2 kOhm would have taken
-the worst entry's 0.505 mW well past 0.6 mW. dac5
-is now a binary-weighted resistor DAC with a 2 kOhm output at every code. Leg k is 64 kOhm / 2^k,
+the worst entry's 0.505 mW well past 0.6 mW. dac5 is now a binary-weighted resistor DAC with a 2 kOhm output at every code. Leg k is 64 kOhm / 2^k,
 and a 64 kOhm termination leg to vss keeps the output at vref code / 32. Such a DAC draws
 v (vref - v) / Rout from vref, at most 0.18 mW at code 16, where the R-2R ladder of 4 kOhm drew
 0.24 mW. The drivers are scaled with their legs, so Ron is 1.1% of every leg, and the termination
 leg has an NMOS of the LSB driver's size in series. This also took the worst INL from 0.13 to
-0.01 LSB (dac5 check at typical, hand run on the working state of this change), because the R-2R
+0.01 LSB (dac5 check at typical, hand runs on commits 3d2f108 and 3aa6dca), because the R-2R
 termination had no driver resistance to match its legs.
 
-The control step deck gives the figures below (hand runs on the working state of this change).
+The control step deck gives the figures below (hand runs on commit 3d2f108 before the change and
+3aa6dca after it).
 The phase bound multiplies each gate voltage's residual by the slope cap of 1000 deg/V and adds
 the two. It is pessimistic: before the change it gave 19.5 degrees at ss_hot where the beam bench
 measured 4.07.
@@ -337,14 +337,14 @@ of 0.95 mV on va, 0.86 mV on vb and 0.38 mV on vrf, all 32 entries applied, and 
 supply power at the worst entry. The search found a different table at this change, so the
 largest step was 31/0 to 0/18, which crosses the bands, and then 0/18 to 23/0. The deck gives
 0.89, 0.78 and 0.39 mV for the first of these. That step is large enough to show a second,
-smaller tail on vrf (37 ns), which the va swing kicks through the channels of the C1 banks.
+smaller tail on vrf (37 ns), which the large swing of va and vb kicks through the varactors.
 ss_cold and typical were not run in the beam bench, and neither was dc_power at typical. By the
 DAC formula the worst entry at typical cannot exceed about 0.43 mW.
 
 The deck's va and vb residuals before the change agree with the beam bench's tails at ss_hot
 (8.5 and 7.3 mV against 8.3 and 7.0 mV). Under the kit's mismatch the DAC output sigma at code 16 is
 0.41 mV, against 0.54 mV for the R-2R ladder (200 seeds each, DAC alone at typical, hand runs on
-the working state of this change). The mismatch rows have not been run on this change.
+the two commits). The mismatch rows have not been run on this change.
 
 State table search
 ------------------
