@@ -237,7 +237,8 @@ The sample deck now sets klu and itl1=400 and runs each distinct code pair once,
 takes about 20 s, and its S21 agrees with the Sparse run to 1e-4 degrees. Most of a sample's time
 is now the table search on the merged netlist (about 2 minutes).
 
-Over 20 samples (``signoff sim signoff/rigduo.toml mismatch --corner typ``, commit 13dbfb5) the
+Over 20 samples (``signoff sim signoff/rigduo.toml mismatch --corner typ``, on the shared-diffusion
+banks of commit 4dd13bb with this bench change, before the rfnmos cells of commit b30ff1d) the
 phase sigma lies between 0.19 degrees (state 8) and 0.96 degrees (state 5), and the gain sigma
 between 0.05 dB and 0.19 dB (state 2). With merged fingers the worst state had 1.37 degrees and
 0.22 dB (mismatch, CI run of commit 0ddde41). The run took 11 minutes, with the sign-off command
@@ -269,11 +270,11 @@ and a 64 kOhm termination leg to vss keeps the output at vref code / 32. Such a 
 v (vref - v) / Rout from vref, at most 0.18 mW at code 16, where the R-2R ladder of 4 kOhm drew
 0.24 mW. The drivers are scaled with their legs, so Ron is 1.1% of every leg, and the termination
 leg has an NMOS of the LSB driver's size in series. This also took the worst INL from 0.13 to
-0.01 LSB (dac5 check at typical, hand runs on commits 3d2f108 and 3aa6dca), because the R-2R
+0.01 LSB (dac5 check at typical, hand runs on commits 3d2f108 and 31ef697), because the R-2R
 termination had no driver resistance to match its legs.
 
 The control step deck gives the figures below (hand runs on commit 3d2f108 before the change and
-3aa6dca after it).
+31ef697 after it).
 The phase bound multiplies each gate voltage's residual by the slope cap of 1000 deg/V and adds
 the two. It is pessimistic: before the change it gave 19.5 degrees at ss_hot where the beam bench
 measured 4.07.
@@ -332,7 +333,7 @@ measured 4.07.
      - 0.238
 
 With the binary DAC the beam bench gives 0.64 degrees at ss_hot (``signoff sim
-signoff/rigduo.toml beam --corner ss_hot`` on the working state of commit 3aa6dca), with tails
+signoff/rigduo.toml beam --corner ss_hot`` on the working state of commit 31ef697), with tails
 of 0.95 mV on va, 0.86 mV on vb and 0.38 mV on vrf, all 32 entries applied, and 0.385 mW of
 supply power at the worst entry. The search found a different table at this change, so the
 largest step was 31/0 to 0/18, which crosses the bands, and then 0/18 to 23/0. The deck gives
