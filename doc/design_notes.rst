@@ -136,7 +136,7 @@ Switched inductor
 
 The reference design's transformer (410 pH primary, k = 0.41) was sized for varactors with a
 ratio of 3.4. Our ratio near 2.5 needs the inductance to follow the band more closely, so the
-coupling is higher (k near 0.47, primary 310 pH, secondary 477 pH). With the switch open, its Coff
+coupling is a little higher (k = 0.422, primary 280 pH, secondary 385 pH). With the switch open, its Coff
 resonates the secondary well above 40 GHz and leaves the primary near its own inductance.
 
 Layout of the load pair
@@ -356,9 +356,15 @@ that counts the RMS error at every judged frequency (the band edges at half the 
 centre) and 1 degree for each dB that a state's loss lies more than 2.3 dB from the set's mean.
 The chosen slopes are printed beside the table in every sparams log.
 
-The search does not keep both banks off the foot of the C-V step. With the RF varactor the foot
-is where the phase covers the gap near the coupler's leakage point, so a rule against it would
-cost coverage. It is listed as open.
+Neither bank is ever held on the foot of the C-V step. Before each band's search, a short deck
+drives the C1 bank of load A through its 32 codes at the search's process and at -40, 27 and
+85 C, with vb at code 16, and reads its capacitance at 39 GHz. A code is on the foot when the
+bank has left its bottom plateau (2% of the step) but not yet reached the 10% point, at any of
+the three temperatures, because there the capacitance rides on the weak-inversion charge and
+moves with kT. Both banks share the unit cell, the DAC and vrf, so one curve serves both, and
+the search drops every pair with either code on the foot. On the rfnmos banks the foot is codes
+13 and 14 at typical, 14 and 15 on slow devices and 12 and 13 on fast ones, the same at all
+three temperatures, and every sparams log prints it beside the table.
 
 Compression
 -----------

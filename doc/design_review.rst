@@ -235,8 +235,8 @@ Review of the revised plan
      - serious
      - No bypass on any control node. The gates sit on the pi nodes and the channels on vrf,
        which is already a bypassed bias node. The control voltage reaches the pi nodes
-       through 2 kOhm feeds behind two series DC blocks per load (0.32 pF at the coupler,
-       0.84 pF in the pi), which sit in 50-ohm-level paths and cost little ratio.
+       through 2 kOhm feeds behind two series DC blocks per load (0.26 pF at the coupler,
+       0.76 pF in the pi), which sit in 50-ohm-level paths and cost little ratio.
      - unit-cell bench (arrangement 4); settling_39g
    * - G2
      - With gates on the RF net at vrf near 1 V, rf_bias needs a PMOS source and a trim of

@@ -10,8 +10,8 @@ set switch_count 21
 set switch_width 2.0
 set switch_fingers 2
 set switch_length 0.13
-set cin_size {14.7 14.7}
-set cpi_size {23.8 23.8}
+set cin_size {13.02 13.02}
+set cpi_size {22.46 22.46}
 set cbyp_size {36.8 36.8}
 set feed_size {1.0 7.4}
 

@@ -18,15 +18,15 @@ C {devices/iopin.sym} -460 -640 0 0 {name=p3 lab=p2 sim_pinnumber=3}
 C {devices/iopin.sym} -460 -600 0 0 {name=p4 lab=s sim_pinnumber=4}
 C {sg13g2_pr/cap_cmim.sym} 0 -600 0 0 {name=Cin
 model=cap_cmim
-w=14.7u
-l=14.7u
+w=13.02u
+l=13.02u
 m=1
 spiceprefix=X}
 N 0 -630 0 -650 {}
 C {devices/lab_pin.sym} 0 -650 2 0 {name=l1 lab=rf}
 N 0 -570 0 -550 {}
 C {devices/lab_pin.sym} 0 -550 2 0 {name=l2 lab=n1}
-T {DC block, 0.32 pF, kept small} -40 -520 0 0 0.25 0.25 {}
+T {DC block, 0.26 pF, kept small} -40 -520 0 0 0.25 0.25 {}
 T {because va charges it} -40 -500 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=Rfeed_a
 w=1u
@@ -62,15 +62,15 @@ T {C1 bank, 8 rfnmos cells of 4 fingers of 1 um:} 360 -520 0 0 0.25 0.25 {}
 T {0.25 um: ratio 2.9 at a Q of 3 to 10} 360 -500 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=Cpi
 model=cap_cmim
-w=23.8u
-l=23.8u
+w=22.46u
+l=22.46u
 m=1
 spiceprefix=X}
 N 600 -630 600 -650 {}
 C {devices/lab_pin.sym} 600 -650 2 0 {name=l9 lab=p2}
 N 600 -570 600 -550 {}
 C {devices/lab_pin.sym} 600 -550 2 0 {name=l10 lab=n2}
-T {DC block in the pi, 0.84 pF,} 560 -460 0 0 0.25 0.25 {}
+T {DC block in the pi, 0.76 pF,} 560 -460 0 0 0.25 0.25 {}
 T {lets n1 and n2 sit at va and vb} 560 -440 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 800 -600 0 0 {name=Rfeed_b
 w=1u

@@ -1,6 +1,6 @@
 # Rigduo
 
-Rigduo is a dual-band reflection-type phase shifter (RTPS) on IHP SG13G2 for one beamforming channel of a 5G NR FR2 array. It gives 16 phase states over 360 degrees in n261 (27.5 to 28.35 GHz) and in n260 (37 to 40 GHz), chosen by a band bit and two 5-bit DAC codes that a serially loaded beam-state register applies on a strobe. A lumped transformer quadrature hybrid centred near 36.7 GHz splits the input into two identical reflective loads. Each load is a pi network of MOS varactor banks around a switched-inductor transformer, whose secondary an NMOS switch shorts for n260. The design follows the dual-band RTPS of Jeong, Kang, Oh and Lee, "Frequency Reconfigurable Dual-Band Reflection-Type Phase Shifter with 360° Phase Shift Range for 5G NR FR2 Applications" (Sections II and III).
+Rigduo is a dual-band reflection-type phase shifter (RTPS) on IHP SG13G2 for one beamforming channel of a 5G NR FR2 array. It gives 16 phase states over 360 degrees in n261 (27.5 to 28.35 GHz) and in n260 (37 to 40 GHz), chosen by a band bit and two 5-bit DAC codes that a serially loaded beam-state register applies on a strobe. A lumped transformer quadrature hybrid centred near 39.1 GHz splits the input into two identical reflective loads. Each load is a pi network of MOS varactor banks around a switched-inductor transformer, whose secondary an NMOS switch shorts for n260. The design follows the dual-band RTPS of Jeong, Kang, Oh and Lee, "Frequency Reconfigurable Dual-Band Reflection-Type Phase Shifter with 360° Phase Shift Range for 5G NR FR2 Applications" (Sections II and III).
 
 Every varactor and the band switch are the kit's RF NMOS (sg13_lv_rf_nmos, rfmode=1), whose NQS, gate resistance and substrate network set the loads' loss at 28 and 39 GHz. The varactor gates sit on the pi nodes, which take the DAC voltages through 2 kOhm feeds behind series DC blocks, and their channels sit on vrf, the bypassed output of the replica bias. The load pair (both loads, their switches and rf_bias) is drawn in Magic and checked for DRC and LVS, and the sign-off simulates its extraction. The coupler, DACs and band driver are simulated from their schematics, and the state table is searched on the transistors.
 
@@ -21,7 +21,7 @@ Every varactor and the band switch are the kit's RF NMOS (sg13_lv_rf_nmos, rfmod
           |  varactor channels on vrf; rf_bias: vref -> tap vm -> replica follower -> vrf |
           +------|------------------|-----------------------------------------------+
                  | ta               | tb
-  rf_in --||--+--[ hybrid coils, 36.7 GHz ]--+--||-- rf_out
+  rf_in --||--+--[ hybrid coils, 39.1 GHz ]--+--||-- rf_out
               vrf feed                        vrf feed
   -||- is a cap_cmim DC block; va and vb reach n1 and n2 through 2 kOhm rppd feeds
 ```
