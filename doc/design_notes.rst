@@ -108,6 +108,16 @@ records for the phase and loss rows that stay open.
        35.7 / 14.9 (extracted)
      - typ 12.9 / 16.0, ss_hot 14.8 / 16.7, ff_cold 12.1 / 14.9 (extracted)
      - typ 2.8 / 4.2, ss_cold 3.6 / 8.1, ff_hot 4.1 / 6.8 (extracted)
+   * - 4
+     - Banks drawn as the kit's rfnmos cells (C1 32, C2 52 units, 38 fF on n1 and 60 fF on n2),
+       then retuned against that extraction: Cin 0.26 pF, Cpi 0.76 pF, transformer 280 pH /
+       385 pH with k 0.422, coupler recentred at 39.1 GHz, search off the foot of the step
+     - typ 4.3 / 5.4, ss_cold 15.1 / 11.3, ss_hot 10.5 / 6.5, ff_cold 13.0 / 9.1, ff_hot
+       5.4 / 6.4 (extracted)
+     - typ 14.2 / 13.3, ss_cold 14.2 / 13.5, ss_hot 14.7 / 14.3, ff_cold 15.1 / 12.9, ff_hot
+       15.7 / 14.1 (extracted)
+     - typ 3.9 / 4.2, ss_cold 5.1 / 4.8, ss_hot 3.6 / 4.4, ff_cold 5.5 / 4.6, ff_hot 8.0 / 5.3
+       (extracted)
 
 Attempt 1 ran as ``signoff sim signoff/rigduo.toml sparams --corner typ`` and as the stand-alone
 sparams bench at ss_hot and ff_cold, on the schematic of the working state before commit 815c45d.
@@ -118,12 +128,27 @@ search on attempt 2's grid, run again offline with loss weights from 1 to 0 degr
 against loss. Attempt 3 is the design as it stands, and its figures come from the CI run of commit 0ddde41 on
 the extracted load pair (the README's table).
 
-The phase rows are not met. The loads reach every phase only in a thin ring around the coupler's
-leakage point, so a few femtofarads on a pi node, or a corner's shift of the C-V step, open a gap
-in the ring. On the schematic with estimated wiring the search reached 4.8 and 4.6 degrees at
-typical in a probe of attempt 3's sizes, but the extraction's wiring and couplings moved the
-typical figures to 36.5 and 14.8 degrees. The layout has to be tuned together with the loads,
-which was not done yet.
+The loads reach every phase only in a thin ring around the coupler's leakage point, so a few
+femtofarads on a pi node, or a corner's shift of the C-V step, open a gap in the ring. On the
+schematic with estimated wiring the search reached 4.8 and 4.6 degrees at typical in a probe of
+attempt 3's sizes, but the extraction's wiring and couplings moved the typical figures to 36.5
+and 14.8 degrees.
+
+Attempt 4 tuned the loads against the layout. The rfnmos cells more than doubled the pi-node
+wiring, and with attempt 3's DC blocks and coils the 28 GHz error stayed at 35.7 degrees. We
+simulated one extracted load as a five-port (the coupler side, both ends of the primary, the
+secondary and the C2 gate node) over all 1024 code pairs, once per band, at the search's and the
+held conditions of the five corners. Numpy then added the transformer, small changes of Cin and
+Cpi and the coupler (from its own small ngspice run) and ran the project's table search on the
+result, which let a coordinate search weigh every corner at once (scripts outside the
+repository). That model reproduced the n260 figures of the sparams bench to 0.4 degrees and the
+n261 figures to 2.5 degrees, because it takes load B to equal load A. The figures in the table
+come from ``signoff sim signoff/rigduo.toml sparams`` on commit da73404 at the five corners. The
+phase rows at 39 GHz hold at every corner and phase_error_28g_typ is met. phase_error_39g_typ
+misses by 0.4 degrees, and phase_error_28g misses by 0.1 degrees at ss_cold, where the table
+searched at 27 C is held at -40 C. The C-V step's top shifts with temperature (bias_tracking),
+and the steep pairs near the leakage point carry that shift into phase. A lower slope cap gave
+no relief: at 600 deg/V the model's error rose to 15 to 26 degrees at every corner.
 
 Loss stays 2 to 9 dB above the 11 dB row in every attempt. The review's probes expected about
 17 dB at 28 GHz, and lossless varactors lifted their worst state only to a reflection magnitude of 0.26 to 0.46. A
@@ -211,12 +236,12 @@ instances draw independently, so a bank of N drawn units carries a relative leng
      - Length sigma
      - Relative
    * - C1 bank
-     - 31
-     - 0.36 nm
+     - 32
+     - 0.35 nm
      - 0.14%
    * - C2 bank
-     - 53
-     - 0.27 nm
+     - 52
+     - 0.28 nm
      - 0.11%
    * - rf_bias replica
      - 80
@@ -227,7 +252,8 @@ On vrf, the replica's length term falls from 0.52 mV (the schematic's single ins
 0.06 mV in the drawn block.
 
 The mismatch bench includes the extraction as it stands, so every varactor unit, switch finger and
-replica finger is its own instance (422 MOS instances, against 60 in the merged netlist). The
+replica finger is its own instance (443 MOS instances on the rfnmos banks, against 63 in the merged
+netlist). The
 nominal table search and the corner benches keep the merged netlist. Read finger by finger with
 ngspice's default options, one sample's 16 states took 8.3 minutes (hand run at typ, seed 7, commit
 4dd13bb). Sparse 1.3 spent seconds reordering the 12k-equation matrix at each operating point, and
@@ -378,10 +404,12 @@ most there. The worst state compresses at -3.6 dBm (compression, typical, CI run
 Crossings
 ---------
 
-Each block's shortest bench ran once outside CI at the crossings of the ranges (hand runs on the
-working state of commit 815c45d): slow, cold and low supply with bcs passives; fast, hot and low
-supply with wcs passives; fast MOS with wcs passives and slow MOS with bcs passives at 27 C and
-1.2 V. Every block still worked.
+Each block's shortest bench ran once outside CI at the crossings of the ranges: slow, cold and low
+supply with bcs passives; fast, hot and low supply with wcs passives; fast MOS with wcs passives
+and slow MOS with bcs passives at 27 C and 1.2 V. The dac5, coupler, cv_step and bias_loop rows
+are hand runs on commit da73404 (binary-weighted DAC, coupler at 39.1 GHz, rfnmos banks in the
+load sheet). The band driver has not changed since its row was run on commit 815c45d. Every
+block still worked.
 
 .. list-table::
    :header-rows: 1
@@ -392,38 +420,36 @@ supply with wcs passives; fast MOS with wcs passives and slow MOS with bcs passi
      - ff, 85 C, 1.08 V, wcs
      - ff, 27 C, wcs
      - ss, 27 C, bcs
-   * - dac5: distance from typical levels (LSB), 1/4 LSB settling (ns)
-     - 0, 42.6
-     - 0.031, 38.2
-     - 0.045, 47.1
-     - 0.044, 46.6
-     - 0.044, 38.6
+   * - dac5: worst INL (LSB), 1/4 LSB settling (ns)
+     - 0.007, 22.7
+     - 0.023, 20.4
+     - 0.018, 25.1
+     - 0.011, 24.8
+     - 0.022, 20.6
    * - band_driver at 1.08 V: delay (ns)
      - 0.30
      - 0.37
      - 0.24
      - 0.24
      - 0.37
-   * - coupler: least return loss n260 (dB), largest quadrature error (deg)
-     - 18.1, 3.4
-     - 18.8, 2.0
-     - 16.9, 5.3
-     - 17.0, 5.3
-     - 18.8, 2.0
+   * - coupler: least return loss n260 (dB), largest quadrature error n260 (deg)
+     - 19.6, 1.6
+     - 19.8, 0.8
+     - 19.1, 2.6
+     - 19.1, 2.6
+     - 19.8, 0.8
    * - cv_step: codes of the 10, 50 and 90% points
-     - 14.3, 17.8, 24.4
-     - 15.1, 17.9, 23.7
-     - 13.3, 17.3, 24.6
-     - 13.4, 17.0, 23.8
-     - 15.1, 18.5, 24.7
+     - 13.9, 17.3, 23.9
+     - 14.7, 17.5, 23.3
+     - 12.7, 16.7, 24.1
+     - 13.0, 16.5, 23.4
+     - 14.6, 17.9, 24.3
    * - bias_loop: gain (dB), margin (deg), vrf (mV)
-     - 22.1, 58.7, 192
-     - 22.4, 52.3, 127
-     - 21.7, 65.9, 247
-     - 22.8, 59.6, 214
-     - 21.3, 57.9, 166
-
-The coupler rows ran on the coupler centred at 33 GHz, before it was recentred.
+     - 22.1, 58.4, 192
+     - 22.4, 52.0, 127
+     - 21.7, 65.6, 247
+     - 22.8, 59.4, 214
+     - 21.3, 57.5, 166
 
 Sign-off set-up
 ---------------

@@ -40,7 +40,8 @@ First review
      - No DAC resistance met both the settling and the power row with the old node
        capacitance.
      - serious
-     - No clock wait and no bypass on the control node; R = 4 kOhm and 500-ohm gate feeds.
+     - No clock wait and no bypass on the control node. The DAC is now binary-weighted with
+       a 2 kOhm output at every code, which draws less than the 4 kOhm R-2R ladder it replaced.
      - dc_power and settling_39g from the same beam run
    * - R5
      - The replica's offset moves every state at once, and a true sigma of 2.2 degrees fails
@@ -156,9 +157,10 @@ single benches were rerun, and the loads were probed with the kit's RF device mo
        360 degrees only near its resonances, so the probes reached about 17 dB of loss.
      - serious
      - None that eases a limit. The loads were sized for the widest reflection disc around
-       the coupler's leakage point in both bands, and three attempts on the phase and loss
-       rows are recorded in the design notes.
-     - phase_error, loss_mean and loss_spread at every corner (not met, listed as open)
+       the coupler's leakage point in both bands and then retuned against the extracted
+       layout. Four attempts on the phase and loss rows are recorded in the design notes.
+     - phase_error, loss_mean and loss_spread at every corner (the loss rows and two phase
+       rows are not met and are listed as open)
    * - C3
      - sigma(vrf) was 1.17 mV against 0.5 mV and the DAC output sigma 1.08 to 1.24 mV
        against 0.8 mV.
@@ -186,8 +188,9 @@ single benches were rerun, and the loads were probed with the kit's RF device mo
      - The settling tail sat on vrf through the vm node, not on vb.
      - serious
      - The beam bench prints the va, vb and vrf tails of each step beside its settling figure.
-     - settling_39g with the tails of its own step (open: the DC blocks slow va and vb at the
-       slow corners)
+       The slow mode was va against vb through both loads' Cpi behind the 4 kOhm ladders (25 ns
+       at the slow corners). The binary-weighted DAC with a 2 kOhm output halves it.
+     - settling_39g with the tails of its own step; benches/control_step.py
    * - C7
      - The flipped follower's sink ran in triode, so the loop's DC gain was only 1.5 to 2.2.
      - moderate
