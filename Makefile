@@ -16,7 +16,7 @@ export PDK := ihp-sg13g2
 # a failed recipe must not leave its target behind for the next run to trust
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists venv logic tables layout sparams beam blocks lut pex datasheet test signoff clean kit
+.PHONY: all netlists venv logic tables layout sparams beam blocks lut pex control_step datasheet test signoff clean kit
 
 all: netlists logic layout
 
@@ -106,6 +106,11 @@ layout: build/mag/load_pair.gds
 
 pex: build/mag/load_pair.gds $(NETLISTS) build/venv/.done | kit
 	$(PYTHON) benches/pex.py
+
+# largest DAC step without a carrier, on the extracted load pair
+control_step: build/mag/load_pair.gds $(NETLISTS) build/venv/.done | kit
+	signoff extract signoff/load_pair.toml load_pair
+	$(PYTHON) benches/control_step.py --corner $(CORNER)
 
 lut datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
