@@ -143,7 +143,8 @@ Cpi and the coupler (from its own small ngspice run) and ran the project's table
 result, which let a coordinate search weigh every corner at once (scripts outside the
 repository). That model reproduced the n260 figures of the sparams bench to 0.4 degrees and the
 n261 figures to 2.5 degrees, because it takes load B to equal load A. The figures in the table
-come from ``signoff sim signoff/rigduo.toml sparams`` on commit da73404 at the five corners. The
+come from the CI run of commit f9cc163 (the same to the last digit as ``signoff sim
+signoff/rigduo.toml sparams`` on commit da73404, which has the same circuit). The
 phase rows at 39 GHz hold at every corner and phase_error_28g_typ is met. phase_error_39g_typ
 misses by 0.4 degrees, and phase_error_28g misses by 0.1 degrees at ss_cold, where the table
 searched at 27 C is held at -40 C. The C-V step's top shifts with temperature (bias_tracking),
@@ -268,7 +269,9 @@ banks of commit 4dd13bb with this bench change, before the rfnmos cells of commi
 phase sigma lies between 0.19 degrees (state 8) and 0.96 degrees (state 5), and the gain sigma
 between 0.05 dB and 0.19 dB (state 2). With merged fingers the worst state had 1.37 degrees and
 0.22 dB (mismatch, CI run of commit 0ddde41). The run took 11 minutes, with the sign-off command
-running eight samples at a time.
+running eight samples at a time. On the rfnmos banks and the retuned loads the worst state has
+1.01 degrees (state 11) and 0.084 dB (state 2) over the 20 samples (mismatch, CI run of commit
+f9cc163).
 
 Control settling
 ----------------
@@ -365,8 +368,10 @@ supply power at the worst entry. The search found a different table at this chan
 largest step was 31/0 to 0/18, which crosses the bands, and then 0/18 to 23/0. The deck gives
 0.89, 0.78 and 0.39 mV for the first of these. That step is large enough to show a second,
 smaller tail on vrf (37 ns), which the large swing of va and vb kicks through the varactors.
-ss_cold and typical were not run in the beam bench, and neither was dc_power at typical. By the
-DAC formula the worst entry at typical cannot exceed about 0.43 mW.
+On the retuned loads the CI run of commit f9cc163 gives 0.0009 to 0.027 degrees over the five
+corners and 0.428 mW of dc_power at typical. Its table moved again, so the beam bench's step at
+ss_hot is entries 21 to 29 and back, with tails of 0.49 mV on va, 0.47 mV on vb and 0.21 mV on
+vrf. That step swings va and vb less than the deck's, whose bound stays the worst case.
 
 The deck's va and vb residuals before the change agree with the beam bench's tails at ss_hot
 (8.5 and 7.3 mV against 8.3 and 7.0 mV). Under the kit's mismatch the DAC output sigma at code 16 is
@@ -398,8 +403,9 @@ Compression
 One 2 ns transient of the whole top costs several CPU seconds on the RF device model. The
 compression deck therefore screens every n260 state at -10 dBm and at the stretch target of
 +3 dBm against its AC gain, and searches the 1 dB point only for the two states that compress
-most there. The worst state compresses at -3.6 dBm (compression, typical, CI run of commit
-0ddde41), against the stretch target of +3 dBm.
+most there. The worst state compresses at -4.7 dBm (compression, typical, CI run of commit
+f9cc163), against the stretch target of +3 dBm. It was -3.6 dBm before the retune (CI run of
+commit 0ddde41).
 
 Crossings
 ---------
