@@ -387,7 +387,7 @@ that counts the RMS error at every judged frequency (the band edges at half the 
 centre) and 1 degree for each dB that a state's loss lies more than 2.3 dB from the set's mean.
 The chosen slopes are printed beside the table in every sparams log.
 
-Neither bank is ever held on the foot of the C-V step. Before each band's search, a short deck
+Neither bank is ever held on the foot of the C-V step. Before a table is searched, a short deck
 drives the C1 bank of load A through its 32 codes at the search's process and at -40, 27 and
 85 C, with vb at code 16, and reads its capacitance at 39 GHz. A code is on the foot when the
 bank has left its bottom plateau (2% of the step) but not yet reached the 10% point, at any of

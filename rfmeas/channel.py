@@ -31,6 +31,18 @@ def code_sources(band_volts=0.0):
     return "\n".join(lines + [f"Vband band 0 {band_volts:g}"])
 
 
+def code_bit_lines(name, indent):
+    """Control lines that set the bit sources of DAC name from the control variable code_name."""
+    lines = [f"{indent}let rest = code_{name}"]
+    for bit in range(CODE_BITS):
+        lines += [
+            f"{indent}let level = (rest - 2 * floor(rest / 2)) * {LOGIC_HIGH}",
+            f"{indent}alter V{name}{bit} dc = level",
+            f"{indent}let rest = floor(rest / 2)",
+        ]
+    return "\n".join(lines)
+
+
 def alter_codes(code_a, code_b, high=LOGIC_HIGH):
     """Control lines that set the DAC inputs to two codes (bit 4 is the MSB)."""
     lines = []

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .channel import LOGIC_HIGH, code_sources
-from .header import TEMP_LINE
+from .channel import LOGIC_HIGH, code_bit_lines, code_sources
+from .header import with_temperature
 from .runner import run_ngspice
 
 CODES = 32
@@ -35,34 +35,18 @@ Iprobe 0 n1a dc 0 ac 1
 set num_threads=1
 alter Vb4 dc = {high}
 let capacitance = 0
-let code = 0
-while code < {codes}
-  let rest = code
-  let bit = 0
-  while bit < 5
-    let level = {high} * (rest - 2 * floor(rest / 2))
-    alter va$&bit dc = $&level
-    let rest = floor(rest / 2)
-    let bit = bit + 1
-  end
+let code_a = 0
+while code_a < {codes}
+{bits_a}
   ac lin 1 {carrier} {carrier}
   let capacitance = imag(1 / v(n1a)) / (2 * pi * {carrier})
-  echo "point $&code $&capacitance"
+  echo "point $&code_a $&capacitance"
   destroy all
-  let code = code + 1
+  let code_a = code_a + 1
 end
 .endc
 .end
 """
-
-
-def _at_temperature(header_text, temp):
-    lines = header_text.splitlines(keepends=True)
-    marked = [k for k, line in enumerate(lines) if TEMP_LINE.match(line.rstrip("\r\n"))]
-    if len(marked) != 1:
-        raise ValueError(f"header has {len(marked)} .temp lines, expected one")
-    lines[marked[0]] = f".temp {temp}\n"
-    return "".join(lines)
 
 
 def read_curve(log):
@@ -92,10 +76,11 @@ def foot_codes(header_path, cells_path, folder):
     foot = set()
     for temp in TEMPERATURES:
         header = folder / f"foot_header_{temp}.spice"
-        header.write_text(_at_temperature(header_text, temp))
+        header.write_text(with_temperature(header_text, temp))
         deck = folder / f"foot_{temp}.sp"
         deck.write_text(DECK.format(temp=temp, header=header.resolve(), cells=Path(cells_path).resolve(),
-                                    code_sources=code_sources(), high=LOGIC_HIGH, codes=CODES, carrier=CARRIER))
+                                    code_sources=code_sources(), high=LOGIC_HIGH, codes=CODES, carrier=CARRIER,
+                                    bits_a=code_bit_lines("a", "  ")))
         curve = read_curve(run_ngspice(deck))
         codes = foot_of_curve(curve)
         print(f"C-V foot at {temp} C: codes {' '.join(map(str, sorted(codes))) or 'none'}")

@@ -32,9 +32,8 @@ def _single(lines, pattern, what):
     return found[0]
 
 
-def search_header(text, nominal=False):
-    """The header with .temp 27 and vdd=1.2 written over the corner's and every other line
-    kept. With nominal set, the _mismatch library sections become their plain ones."""
+def with_temperature(text, temp):
+    """The header with its one .temp line set to temp and every other line kept."""
     lines = text.splitlines(keepends=True)
 
     # A temperature set through .option would survive the rewrite, so we refuse it.
@@ -42,10 +41,16 @@ def search_header(text, nominal=False):
         if OPTION_TEMP.match(line):
             raise ValueError(f"header sets the temperature in an option line: {line.strip()!r}")
 
-    # temperature
     index = _single(lines, TEMP_LINE, ".temp")
     body, ending = _split_ending(lines[index])
-    lines[index] = TEMP_LINE.match(body).group(1) + f".temp {SEARCH_TEMPERATURE}" + ending
+    lines[index] = TEMP_LINE.match(body).group(1) + f".temp {temp}" + ending
+    return "".join(lines)
+
+
+def search_header(text, nominal=False):
+    """The header with .temp 27 and vdd=1.2 written over the corner's and every other line
+    kept. With nominal set, the _mismatch library sections become their plain ones."""
+    lines = with_temperature(text, SEARCH_TEMPERATURE).splitlines(keepends=True)
 
     # supply
     index = _single(lines, VDD_PARAM, "vdd")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .channel import BAND_BIT, LOGIC_HIGH, PORTS, code_sources, includes
+from .channel import BAND_BIT, LOGIC_HIGH, PORTS, code_bit_lines, code_sources, includes
 from .runner import run_ngspice
 from .figures import BANDS, STATE_STEP_DEG, STATES, wrap180
 from .foot import foot_codes
@@ -61,22 +61,11 @@ echo "search grid done"
 """
 
 
-def _bit_lines(name, indent):
-    lines = [f"{indent}let rest = code_{name}"]
-    for bit in range(5):
-        lines += [
-            f"{indent}let level = (rest - 2 * floor(rest / 2)) * {LOGIC_HIGH}",
-            f"{indent}alter V{name}{bit} dc = level",
-            f"{indent}let rest = floor(rest / 2)",
-        ]
-    return "\n".join(lines)
-
-
 def grid_deck(band, header_path, cells_path, raw_name):
     return DECK.format(
         band=band, includes=includes(header_path, cells_path), ports=PORTS.replace("{", "{{").replace("}", "}}"),
-        code_sources=code_sources(LOGIC_HIGH * BAND_BIT[band]), codes=CODES, bits_a=_bit_lines("a", "  "),
-        bits_b=_bit_lines("b", "    "), sweep=SWEEPS[band], raw=raw_name,
+        code_sources=code_sources(LOGIC_HIGH * BAND_BIT[band]), codes=CODES, bits_a=code_bit_lines("a", "  "),
+        bits_b=code_bit_lines("b", "    "), sweep=SWEEPS[band], raw=raw_name,
     )
 
 
@@ -152,9 +141,8 @@ def choose_states(frequencies, s, band, slope_cap=SLOPE_CAP_DEG_PER_V, foot=()):
     code in foot, take part. State k aims at phase0 + k x 22.5 degrees at every judged
     frequency of the band. A set's cost is its weighted RMS error plus DEG_PER_DB for each dB
     that a state's loss, at any judged frequency, lies more than LOSS_MARGIN_DB from the
-    set's mean there. We scan phase0 and
-    the loss level at the centre, take the smallest slope among near ties, then refine one
-    state at a time against the whole cost.
+    set's mean there. We scan phase0 and the loss level at the centre, take the smallest slope
+    among near ties, then refine one state at a time against the whole cost.
     """
     judged = _judged(frequencies, band)
     centre_index = int(np.argmin(np.abs(frequencies - CENTRES[band])))
@@ -221,8 +209,9 @@ def state_slopes(frequencies, s, band, states):
     return [float(slope[a, b]) for a, b in states]
 
 
-def search_band(band, header_path, cells_path, folder):
-    """16 code pairs of one band, with the grid's frequencies and S-parameters."""
+def search_band(band, header_path, cells_path, folder, foot=None):
+    """16 code pairs of one band, with the grid's frequencies and S-parameters. The foot codes
+    are run from the header unless given."""
     folder = Path(folder)
     deck = folder / f"search_{band}.sp"
     raw = f"search_{band}.txt"
@@ -231,7 +220,8 @@ def search_band(band, header_path, cells_path, folder):
     run_ngspice(deck, folder / f"search_{band}.log")
     points = int(SWEEPS[band].split()[2])
     frequencies, s = read_grid(folder / raw, points)
-    foot = foot_codes(header_path, cells_path, folder)
+    if foot is None:
+        foot = foot_codes(header_path, cells_path, folder)
     states = choose_states(frequencies, s, band, foot=foot)
     slopes = state_slopes(frequencies, s, band, states)
     print(f"{band} search: code_a/code_b (slope deg/V) " +
@@ -255,9 +245,10 @@ def search_table(header_text, cells_path, folder, nominal=False, bands=("n261", 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = write_search_header(header_text, folder, nominal)
+    foot = foot_codes(header, cells_path, folder)
     table = [(0, 0)] * (2 * STATES)
     for band in bands:
-        states = search_band(band, header, cells_path, folder)[0]
+        states = search_band(band, header, cells_path, folder, foot)[0]
         table[BAND_BIT[band] * STATES:(BAND_BIT[band] + 1) * STATES] = states
     return table
 
