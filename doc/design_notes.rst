@@ -182,11 +182,11 @@ turned half round with A and B swapped, so both loads see the same wiring. Neigh
 their guard ring sides, the rings keep only those side contacts, each gate ring takes one via to a
 Metal2 bus (A above its row, B below), and sources and drains join on a Metal2 strap to vrf on the
 axis. The extraction gives 37.9 fF on n1, 59.6 fF on n2 and 5.4 fF on p2, the same for both loads
-(signoff extract, working state of this change). About 1.1 fF per cell is the gate ring against the
+(signoff extract on commit b30ff1d). About 1.1 fF per cell is the gate ring against the
 cell's own source and drain contacts and most of the rest is the gate ring against its guard ring,
 so this is more than twice the pi-node wiring of the shared-diffusion drawing. The two loads'
-reflections differ by at most 0.027 degrees at 39 GHz (load_pair sign-off, balance row, run on the
-tree of the commit that drew these banks). The schematic follows the cells: MC1 is w=4u ng=4 m=8
+reflections differ by at most 0.027 degrees at 39 GHz (load_pair sign-off, balance row, on commit
+b30ff1d), and by at most 0.0064 degrees with the retuned DC blocks (CI run of commit f9cc163). The schematic follows the cells: MC1 is w=4u ng=4 m=8
 and MC2 w=4u ng=4 m=13, so the RF model now gives each four-finger instance its 40 ohm of gate
 resistance, while the extracted netlist simulates every varactor finger on the RF model
 (rfmode=1) on its own. The band switch is still one RF cell per load.
@@ -395,7 +395,8 @@ the three temperatures, because there the capacitance rides on the weak-inversio
 moves with kT. Both banks share the unit cell, the DAC and vrf, so one curve serves both, and
 the search drops every pair with either code on the foot. On the rfnmos banks the foot is codes
 13 and 14 at typical, 14 and 15 on slow devices and 12 and 13 on fast ones, the same at all
-three temperatures, and every sparams log prints it beside the table.
+three temperatures (sparams logs of the CI run of commit f9cc163), and every sparams log
+prints it above the table.
 
 Compression
 -----------
