@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Self-checking logic bench: beam_state around the real-number model, in Icarus."""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import icarus  # noqa: E402
+
+BENCH = ROOT / "benches" / "logic_bench.sv"
+REGISTER = ROOT / "rtl" / "beam_state.sv"
+MODEL = ROOT / "model" / "rtps_model.sv"
+FIGURES = ("failures", "entries_checked")
+
+
+def run(options):
+    folder = icarus.run_folder(options.out)
+    load, table, params, model = (Path(path).resolve() for path in
+                                  (options.load, options.table, options.params, options.model))
+    icarus.require_files(BENCH, REGISTER, model, load, table, params)
+
+    text = icarus.simulate(
+        "logic_bench", "logic_bench", [BENCH, REGISTER, model], folder,
+        defines={"MODEL_PARAMS": f'"{params}"'},
+        plusargs=[f"+load={load}", f"+table={table}"],
+    )
+    figures = icarus.read_figures(text, "logic", FIGURES)
+
+    for line in text.splitlines():
+        if line.startswith("logic fail"):
+            print(line)
+    for name in FIGURES:
+        print(f"{name} = {figures[name]}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--load", required=True, help="load file, 32 frames of 15 bits")
+    parser.add_argument("--table", required=True, help="readable table of the 32 entries")
+    parser.add_argument("--params", required=True, help="parameter file of the model")
+    parser.add_argument("--model", default=MODEL, help="SystemVerilog source of rtps_model")
+    parser.add_argument("--out", help="run folder of a hand run (default: SIGNOFF_DIR)")
+    options = parser.parse_args(argv)
+    try:
+        run(options)
+    except icarus.BenchError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
