@@ -81,7 +81,8 @@ First review
        shifted address.
      - moderate
      - The strobe clocks the output register; frames of any length but 15 are dropped.
-     - beam bench (states_applied); the logic bench comes later
+     - logic bench (logic_failures): a strobe while load is high, a strobe one sclk period
+       after the write, 14- and 16-bit frames; beam bench (states_applied)
    * - R11
      - A free-running register clock costs about 1 mW.
      - moderate
