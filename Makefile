@@ -112,7 +112,12 @@ control_step: build/mag/load_pair.gds $(NETLISTS) build/venv/.done | kit
 	signoff extract signoff/load_pair.toml load_pair
 	$(PYTHON) benches/control_step.py --corner $(CORNER)
 
-lut datasheet:
+# state table searched on the model, as a readable table and the register's load file
+lut: build/mag/load_pair.gds $(NETLISTS) build/venv/.done | kit
+	signoff extract signoff/load_pair.toml load_pair
+	$(PYTHON) benches/lut.py --corner $(CORNER) $(if $(BAND),--band $(BAND)) --out build/lut
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 2
 

@@ -10,11 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from rfmeas import runner  # noqa: E402
-from rfmeas.channel import corner, standalone_inputs  # noqa: E402
-from rfmeas.netlist import merge_copies  # noqa: E402
+from rfmeas.channel import corner, extracted_cells, standalone_inputs  # noqa: E402
 
-EXTRACTED = ROOT / "build" / "extracted" / "load_pair.spice"
-OTHER_LEAVES = ("coupler", "dac5", "band_driver")
 CELL_LIBRARY = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # largest step of the CI run's table, and its way back
@@ -107,11 +104,7 @@ def main():
         cells = schematic_cells.resolve()
         gate_a, gate_b = "xpair.xload_a.n2", "xpair.xload_b.n2"
     else:
-        if not EXTRACTED.is_file():
-            sys.exit(f"control_step: missing {EXTRACTED}, run signoff extract first")
-        cells = (folder / "cells_extracted.spice").resolve()
-        cells.write_text(merge_copies(EXTRACTED.read_text()) + "".join(
-            (ROOT / "build" / "netlist" / f"{leaf}.spice").read_text() for leaf in OTHER_LEAVES))
+        cells = extracted_cells(folder)
         gate_a, gate_b = "xpair.xload_a_n2", "xpair.xload_b_n2"
 
     data_file = "step.txt"

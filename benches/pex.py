@@ -9,12 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import sparams  # noqa: E402
 from rfmeas import phase_error_at, transmission_phase  # noqa: E402
-from rfmeas.channel import BAND_BIT, ROOT, STATES, standalone_inputs  # noqa: E402
+from rfmeas.channel import BAND_BIT, EXTRACTED, ROOT, STATES, extracted_cells, standalone_inputs  # noqa: E402
 from rfmeas.figures import grid_index, insertion_loss  # noqa: E402
 from rfmeas.search import search_table  # noqa: E402
 
-EXTRACTED = ROOT / "build" / "extracted" / "load_pair.spice"
-OTHER_LEAVES = ("coupler", "dac5", "band_driver")
 CARRIER = 39e9
 
 
@@ -31,10 +29,7 @@ def main():
     header = folder / "corner_header.spice"
     header.write_text(header_text)
 
-    # the extracted pair first, so that the schematic's load_pair in the top level is ignored
-    drawn = folder / "cells_extracted.spice"
-    drawn.write_text(EXTRACTED.read_text() + "".join(
-        (ROOT / "build" / "netlist" / f"{leaf}.spice").read_text() for leaf in OTHER_LEAVES))
+    drawn = extracted_cells(folder, merged=False)
 
     results = {}
     for view, netlist in (("schematic", cells), ("extracted", drawn)):

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""S-parameters of the 16 states in each band, after a table search at 1.2 V and 27 C."""
+"""S-parameters of the 16 states in each band, after a table search on the model at 1.2 V and 27 C,
+and the model's agreement with the transistors at the corner."""
 
 import argparse
 import sys
@@ -10,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rfmeas import loss_figures, phase_error_at, raw_to_touchstone, search_conditions  # noqa: E402
 from rfmeas.channel import (BAND_BIT, LOGIC_HIGH, PORTS, STATES, alter_codes, code_sources, includes,  # noqa: E402
                             run_ngspice, signoff_inputs, standalone_inputs)
-from rfmeas.figures import BANDS  # noqa: E402
+from rfmeas.figures import BANDS, grid_index, wrap180  # noqa: E402
+from rfmeas.model import make_params, model_error, relative_phases, run_model_grid  # noqa: E402
 from rfmeas.search import search_table, write_table  # noqa: E402
 
 SWEEP = "sp lin 301 26e9 41e9"
@@ -64,13 +66,24 @@ def main():
     for band in bands:
         write_table(table, folder / f"table_{band}.txt", bands=[band])
 
-    # the shifter at the corner
+    # the shifter and the model at the corner
     header = folder / "corner_header.spice"
     header.write_text(header_text)
+    params = make_params(header, cells, folder / "model", options.corner or "sign-off")
     for band in bands:
         entries = table[BAND_BIT[band] * STATES:(BAND_BIT[band] + 1) * STATES]
         networks = run_band(band, header, cells, folder, entries)
         print(f"{band} table: " + " ".join(f"{a}/{b}" for a, b in entries))
+        model_s21 = run_model_grid(params, folder / "model" / band, BAND_BIT[band], [CENTRES[band]], entries)[:, 0]
+        index = grid_index(networks[0].f, CENTRES[band])
+        transistor_s21 = [network.s[index, 1, 0] for network in networks]
+        agreement = model_error(model_s21, transistor_s21)
+        print(f"{band} model less transistors at {CENTRES[band] / 1e9:g} GHz (deg, relative to state 0): " + " ".join(
+            f"{value:+.2f}" for value in wrap180(relative_phases(model_s21) - relative_phases(transistor_s21))))
+        if band == "n260":
+            print(f"model_error_39g_deg = {agreement:.4f}")
+        else:
+            print(f"n261 model error at 28 GHz: {agreement:.4f} deg RMS")
         errors, rms = phase_error_at(networks, CENTRES[band])
         print(f"{band} state errors (deg): " + " ".join(f"{error:+.1f}" for error in errors))
         figures = loss_figures(networks, band)

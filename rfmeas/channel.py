@@ -10,6 +10,7 @@ from .runner import run_ngspice  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "rigduo.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "load_pair.spice"
 LIMITS = ROOT / "signoff" / "rigduo.limits.toml"
 LEAVES = ("coupler", "load", "rf_bias", "dac5", "band_driver")
 STATES = 16
@@ -132,3 +133,15 @@ def standalone_inputs(corner_name, folder):
     os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
     os.environ["PDK"] = "ihp-sg13g2"
     return header.read_text(), cells, folder
+
+
+def extracted_cells(folder, merged=True):
+    """A cells file in folder with the extracted load pair ahead of every leaf schematic, so the top
+    level's own load_pair is ignored. merged joins the extraction's parallel fingers."""
+    if not EXTRACTED.is_file():
+        raise SystemExit(f"missing {EXTRACTED}: run signoff extract signoff/load_pair.toml load_pair first")
+    drawn = EXTRACTED.read_text()
+    cells = Path(folder) / ("cells_extracted.spice" if merged else "cells_extracted_unmerged.spice")
+    cells.write_text((merge_copies(drawn) if merged else drawn) + "".join(
+        (ROOT / "build" / "netlist" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+    return cells.resolve()

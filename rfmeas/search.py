@@ -1,20 +1,21 @@
-"""State-table search on the transistor-level shifter."""
+"""State-table search on the real-number model, with parameters from block runs at the corner."""
 
 from pathlib import Path
 
 import numpy as np
 
-from .channel import BAND_BIT, LOGIC_HIGH, PORTS, code_bit_lines, code_sources, includes
-from .runner import run_ngspice
+from .channel import BAND_BIT
 from .figures import BANDS, STATE_STEP_DEG, STATES, wrap180
 from .foot import foot_codes
 from .header import search_conditions, search_header
+from .model import make_params, run_model_grid
 
 CODES = 32
 LSB_VOLTS = 1.2 / CODES
+# search frequencies of each band (first, last, points), the judged ones among them
 SWEEPS = {
-    "n261": "sp lin 18 27.5e9 28.35e9",
-    "n260": "sp lin 7 37e9 40e9",
+    "n261": (27.5e9, 28.35e9, 18),
+    "n260": (37e9, 40e9, 7),
 }
 CENTRES = {"n261": 28.0e9, "n260": 39.0e9}
 
@@ -31,73 +32,6 @@ EDGE_WEIGHT = 0.5
 
 # Steeper pairs turn DAC offsets, bias drift and the settling tail into phase error.
 SLOPE_CAP_DEG_PER_V = 1000.0
-
-DECK = """* Rigduo table search, {band}
-{includes}
-{ports}
-{code_sources}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set appendwrite
-let code_a = 0
-while code_a < {codes}
-{bits_a}
-  let code_b = 0
-  while code_b < {codes}
-{bits_b}
-    {sweep}
-    wrdata {raw} S_1_1 S_2_1 S_1_2 S_2_2
-    destroy
-    let code_b = code_b + 1
-  end
-  let code_a = code_a + 1
-end
-echo "search grid done"
-.endc
-.end
-"""
-
-
-def grid_deck(band, header_path, cells_path, raw_name):
-    return DECK.format(
-        band=band, includes=includes(header_path, cells_path), ports=PORTS.replace("{", "{{").replace("}", "}}"),
-        code_sources=code_sources(LOGIC_HIGH * BAND_BIT[band]), codes=CODES, bits_a=code_bit_lines("a", "  "),
-        bits_b=code_bit_lines("b", "    "), sweep=SWEEPS[band], raw=raw_name,
-    )
-
-
-def read_grid(raw_path, points):
-    """(frequencies, S as [code_a, code_b, frequency, 2, 2]) from the appended wrdata file."""
-    rows = []
-    header = None
-    for number, line in enumerate(Path(raw_path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == "frequency":
-            header = header or words
-            if words != header:
-                raise ValueError(f"{raw_path}:{number}: header changed: {line.strip()!r}")
-            continue
-        if len(words) != 9:
-            raise ValueError(f"{raw_path}:{number}: expected 9 numbers, got {len(words)}")
-        rows.append([float(word) for word in words])
-    if header is None:
-        raise ValueError(f"{raw_path} has no header line")
-    data = np.array(rows)
-    if data.shape[0] != CODES * CODES * points:
-        raise ValueError(f"{raw_path} holds {data.shape[0]} rows, expected {CODES * CODES * points}")
-    data = data.reshape(CODES, CODES, points, 9)
-    frequencies = data[0, 0, :, 0]
-    if not np.allclose(data[..., 0], frequencies):
-        raise ValueError(f"{raw_path}: the frequency grid differs between code pairs")
-    s = np.empty((CODES, CODES, points, 2, 2), dtype=complex)
-    for column, (row, col) in zip((1, 3, 5, 7), ((0, 0), (1, 0), (0, 1), (1, 1))):
-        s[..., row, col] = data[..., column] + 1j * data[..., column + 1]
-    return frequencies, s
 
 
 def _judged(frequencies, band):
@@ -209,22 +143,29 @@ def state_slopes(frequencies, s, band, states):
     return [float(slope[a, b]) for a, b in states]
 
 
-def search_band(band, header_path, cells_path, folder, foot=None):
-    """16 code pairs of one band, with the grid's frequencies and S-parameters. The foot codes
-    are run from the header unless given."""
+def model_grid(band, params, folder):
+    """Frequencies and S (S21 alone filled) as [code_a, code_b, frequency, 2, 2] of one band's
+    search sweep, from the model."""
+    first, last, points = SWEEPS[band]
+    frequencies = np.linspace(first, last, points)
+    s21 = run_model_grid(params, Path(folder) / f"model_{band}", BAND_BIT[band], list(frequencies))
+    s = np.zeros((CODES, CODES, len(frequencies), 2, 2), dtype=complex)
+    s[..., 1, 0] = s21.reshape(CODES, CODES, len(frequencies))
+    return frequencies, s
+
+
+def search_band(band, header_path, cells_path, folder, foot=None, params=None):
+    """16 code pairs of one band, with the model grid's frequencies and S-parameters. The model's
+    parameters and the foot codes are run from the header unless given."""
     folder = Path(folder)
-    deck = folder / f"search_{band}.sp"
-    raw = f"search_{band}.txt"
-    (folder / raw).unlink(missing_ok=True)
-    deck.write_text(grid_deck(band, header_path, cells_path, raw))
-    run_ngspice(deck, folder / f"search_{band}.log")
-    points = int(SWEEPS[band].split()[2])
-    frequencies, s = read_grid(folder / raw, points)
+    if params is None:
+        params = make_params(header_path, cells_path, folder, "search")
+    frequencies, s = model_grid(band, params, folder)
     if foot is None:
         foot = foot_codes(header_path, cells_path, folder)
     states = choose_states(frequencies, s, band, foot=foot)
     slopes = state_slopes(frequencies, s, band, states)
-    print(f"{band} search: code_a/code_b (slope deg/V) " +
+    print(f"{band} search on the model: code_a/code_b (slope deg/V) " +
           " ".join(f"{a}/{b} ({slope:.0f})" for (a, b), slope in zip(states, slopes)))
     return states, frequencies, s
 
@@ -245,10 +186,11 @@ def search_table(header_text, cells_path, folder, nominal=False, bands=("n261", 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = write_search_header(header_text, folder, nominal)
+    params = make_params(header, cells_path, folder, "search")
     foot = foot_codes(header, cells_path, folder)
     table = [(0, 0)] * (2 * STATES)
     for band in bands:
-        states = search_band(band, header, cells_path, folder, foot)[0]
+        states = search_band(band, header, cells_path, folder, foot, params)[0]
         table[BAND_BIT[band] * STATES:(BAND_BIT[band] + 1) * STATES] = states
     return table
 

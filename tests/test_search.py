@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from rfmeas.search import CODES, choose_states, phase_slope, read_grid
+from rfmeas.model import ModelError, read_grid
+from rfmeas.search import CODES, choose_states, phase_slope
 
 FREQUENCIES = np.array([37e9, 37.5e9, 38e9, 38.5e9, 39e9, 39.5e9, 40e9])
 CENTRE = 4
@@ -55,39 +56,44 @@ def test_phase_slope_in_degrees_per_volt():
     assert slope == pytest.approx(np.full((CODES, CODES), 1200.0))
 
 
-def write_grid(path, rows, header=" frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2"):
-    lines = []
-    for row in rows:
-        lines += [header, row]
-    path.write_text("\n".join(lines) + "\n")
+def write_grid(path, rows):
+    path.write_text("\n".join(rows) + "\n")
+
+
+PAIRS = [(a, b) for a in range(CODES) for b in range(CODES)]
 
 
 def test_grid_file_round_trip(tmp_path):
-    rows = [f" {37e9:.8e} 0.1 0 {0.5 * np.cos(k / 100):.8e} {0.5 * np.sin(k / 100):.8e} 0 0 0.1 0" for k in range(CODES * CODES)]
+    rows = [f"{a} {b} {37e9:.6e} {-6 - a / 10:.6f} {a + b / 100:.6f}" for a, b in PAIRS]
     write_grid(tmp_path / "grid.txt", rows)
-    frequencies, s = read_grid(tmp_path / "grid.txt", 1)
-    assert frequencies == pytest.approx([37e9])
-    assert s[3, 7, 0, 1, 0] == pytest.approx(0.5 * np.exp(1j * (3 * CODES + 7) / 100))
+    s21 = read_grid(tmp_path / "grid.txt", 1, PAIRS)
+    assert 20 * np.log10(abs(s21[3 * CODES + 7, 0])) == pytest.approx(-6.3)
+    assert np.degrees(np.angle(s21[3 * CODES + 7, 0])) == pytest.approx(3.07)
 
 
 def test_garbled_grid_fails(tmp_path):
-    rows = [f" {37e9:.8e} 0.1 0 0.5 0 0 0 0.1 0"] * (CODES * CODES)
-    rows[100] = rows[100].replace("0.5", "0.5x")
+    rows = [f"{a} {b} {37e9:.6e} -6 10" for a, b in PAIRS]
+    rows[100] = rows[100].replace("-6", "-6x")
     write_grid(tmp_path / "grid.txt", rows)
-    with pytest.raises(ValueError):
-        read_grid(tmp_path / "grid.txt", 1)
+    with pytest.raises(ModelError):
+        read_grid(tmp_path / "grid.txt", 1, PAIRS)
 
 
 def test_short_grid_fails(tmp_path):
-    rows = [f" {37e9:.8e} 0.1 0 0.5 0 0 0 0.1 0"] * (CODES * CODES - 1)
-    write_grid(tmp_path / "grid.txt", rows)
-    with pytest.raises(ValueError):
-        read_grid(tmp_path / "grid.txt", 1)
+    write_grid(tmp_path / "grid.txt", [f"{a} {b} {37e9:.6e} -6 10" for a, b in PAIRS[:-1]])
+    with pytest.raises(ModelError):
+        read_grid(tmp_path / "grid.txt", 1, PAIRS)
+
+
+def test_pairs_out_of_order_fail(tmp_path):
+    write_grid(tmp_path / "grid.txt", [f"{b} {a} {37e9:.6e} -6 10" for a, b in PAIRS])
+    with pytest.raises(ModelError):
+        read_grid(tmp_path / "grid.txt", 1, PAIRS)
 
 
 def test_missing_grid_fails(tmp_path):
     with pytest.raises(OSError):
-        read_grid(tmp_path / "absent.txt", 1)
+        read_grid(tmp_path / "absent.txt", 1, PAIRS)
 
 
 def test_steep_nearest_pair_is_passed_over():
