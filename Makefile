@@ -16,7 +16,7 @@ export PDK := ihp-sg13g2
 # a failed recipe must not leave its target behind for the next run to trust
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists venv logic tables layout sparams beam blocks lut pex control_step datasheet test signoff clean kit
+.PHONY: all netlists venv logic flow tables layout sparams beam blocks lut pex control_step datasheet test signoff clean kit
 
 all: netlists logic layout
 
@@ -54,6 +54,10 @@ logic: build/logic/beam_state.vvp
 build/logic/beam_state.vvp: rtl/beam_state.sv benches/beam_state_cosim.sv
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -s beam_state_cosim -o $@ benches/beam_state_cosim.sv rtl/beam_state.sv
+
+# beam_state through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	python3 benches/flow.py --out build/flow
 
 # typical state table for the compression deck
 tables: build/tables/typ_n260.spice
