@@ -71,8 +71,8 @@ N 480 230 580 230 {}
 N 480 160 580 160 {}
 N 580 160 580 230 {}
 C {devices/lab_pin.sym} 580 230 2 0 {name=l32 lab=vss}
-T {rise 0.44 ns at ss, 85 C, 1.08 V} 420 -80 0 0 0.25 0.25 {}
-T {fall 0.41 ns at ss, 85 C, 1.08 V} 420 250 0 0 0.25 0.25 {}
+T {rise 4.2 ns at ss, 85 C, 1.08 V, with Csw_rf} 420 -80 0 0 0.25 0.25 {}
+T {fall 3.8 ns at ss, 85 C, 1.08 V, with Csw_rf} 420 250 0 0 0.25 0.25 {}
 N 480 100 800 100 {}
 N 800 100 920 100 {}
 C {devices/lab_pin.sym} 920 100 2 0 {name=l33 lab=sw}
@@ -83,3 +83,16 @@ N 800 160 800 190 {}
 C {devices/lab_pin.sym} 800 190 0 0 {name=l34 lab=vss}
 T {estimated wiring} 780 220 0 0 0.25 0.25 {}
 T {to both switch gates} 780 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 130 0 0 {name=Csw_rf
+model=cap_cmim
+w=36.8u
+l=36.8u
+m=1
+spiceprefix=X}
+N 1040 100 1040 70 {}
+C {devices/lab_pin.sym} 1040 70 2 0 {name=l35 lab=sw}
+N 1040 160 1040 190 {}
+C {devices/lab_pin.sym} 1040 190 0 0 {name=l36 lab=vss}
+T {RF ground for the switch gates, 2 pF:} 1000 220 0 0 0.25 0.25 {}
+T {their drains swing with the open secondary} 1000 240 0 0 0.25 0.25 {}
+T {in n261 and would move sw through Cgd} 1000 260 0 0 0.25 0.25 {}
