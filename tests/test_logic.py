@@ -104,6 +104,7 @@ def test_missing_input_fails(tmp_path, capsys):
 def test_planted_fault_is_caught(tmp_path):
     tree = tmp_path / "tree"
     shutil.copytree(ROOT / "rtl", tree / "rtl")
+    shutil.copytree(ROOT / "rfmeas", tree / "rfmeas", ignore=shutil.ignore_patterns("__pycache__"))
     (tree / "benches").mkdir()
     for name in ("logic.py", "icarus.py", "logic_bench.sv"):
         shutil.copy(ROOT / "benches" / name, tree / "benches" / name)
