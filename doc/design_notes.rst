@@ -458,6 +458,61 @@ block still worked.
      - 22.8, 59.4, 214
      - 21.3, 57.5, 166
 
+Real-number model
+-----------------
+
+model/rtps_model.sv computes S21 of one state from the RTPS equations. The coupler is reduced to a
+four-port from its lumped elements (DC blocks, feeds, port and across-winding MIMs, the coil pair
+with its coupling and loss). Each load is the series chain of Cin, the C1 node, the transformer's
+primary with the switch across its secondary, the p2 node, Cpi and the C2 node, and its reflection
+is put back on the coupler's thru and coupled ports. benches and ``make lut`` run it in Icarus.
+rfmeas/model.py writes its parameter file from one ngspice block run at the corner: vrf from the
+load pair's own bias, the 32 DAC levels, the C-V curve of each bank with its Q at 28 and 39 GHz
+(5 mV steps), the switch on (Ron with its capacitance) and off (Coff with its Q), every MIM and
+feed of the load and coupler sheets, and the coil values of spice/coils.spice. The table search
+now runs on the model at 1.2 V and 27 C for each process corner, and the sparams bench runs the
+model again at the corner to compare it with the transistors from the same table.
+
+The first version took the banks and the switch from the load sheet as drawn there (four-finger
+devices, pre-layout estimate on) and added the extraction's wiring to ground at each node. Against
+the extracted channel at typical it was off by 12 to 15 degrees (standard deviation over 121 code
+pairs at 39 GHz; hand runs on the working state before commit 6b717f8, scripts outside the
+repository), while the same model matched the schematic channel to 0.8 degrees. There were three
+causes, and each was fixed in the block run.
+
+* The kit's RF MOS model changes its overlap and gate terms with the finger count, and
+  pre_layout=1 adds an estimate of the wiring that the extraction already carries. The block run
+  now builds each sheet device as the layout draws it, one finger per instance with pre_layout=0.
+* The extraction puts 1.5 fF across Cin and 1.8 fF across Cpi. Counted as wiring to ground at
+  both ends they moved the 39 GHz phase by up to 12 degrees near the loads' resonance. The model
+  now adds them across the series elements.
+* The switch fingers share their drains, so the drawn drain junctions are smaller than a
+  one-finger device's own. Coff tunes the transformer in n261, so the block run takes the switch
+  instances from the extraction when there is one.
+
+That left the model within 1.2 degrees at 39 GHz but 4 degrees off at 28 GHz, with the error
+growing with the C2 code. The cause was in the circuit. In n261 the switch is open and its drains
+swing with the secondary, and about 35 fF of gate-drain capacitance of the 84 switch fingers drove
+sw, which the band driver holds through some hundred ohms and 40 fF. An extracted channel with sw
+held by a large capacitor matched the model to 0.5 degrees. The band driver now has a 2 pF MIM
+(Csw_rf, 36.8 um square) from sw to vss as an RF ground for the switch gates, which slows its
+edges to about 4 ns at ss, 85 C and 1.08 V (band_driver check deck). With it the model agrees to
+0.4 degrees at 28 GHz and 1.2 degrees at 39 GHz over those pairs, and the sparams bench at typical
+gives 0.40 degrees at 28 GHz and 1.20 degrees at 39 GHz on the chosen states (``signoff sim
+signoff/rigduo.toml sparams --corner typ`` on commit c76ac86 with the band driver of commit 95bb8b4). The switch
+gate belongs in the drawn core, beside the switches. The capacitor sits in the band driver's
+sheet for now, which ngspice cannot tell apart because no wiring inductance is modelled.
+
+The model takes the two loads as equal, and the wiring between them (2 fF between the C1 nodes,
+3.4 fF between the C2 nodes) as wiring to ground. The rest of the 39 GHz error, up to 2.9 degrees
+where C1 is high and C2 low, comes from such couplings.
+
+Icarus 13 needed three workarounds. A module parameter declared as string cannot be passed on to an
+instance, so PARAMS has no type. $isunknown on a concatenation returned 1 for known values, so
+the model tests the XOR reduction against x. A task output bound to an element of an array
+indexed by a loop variable crashed vvp, so the parameter reader returns each number from a
+function.
+
 Sign-off set-up
 ---------------
 

@@ -87,7 +87,7 @@ First review
      - A free-running register clock costs about 1 mW.
      - moderate
      - sclk runs only during frames and the strobe clocks the outputs.
-     - the flow's power report, not built yet
+     - flow bench (flow.idle_leakage_nw, 442 nW at the typical corner on the routed register)
    * - R12
      - A k = 0.7 coupler at 33 GHz reaches 7 to 9 degrees of quadrature error at 40 GHz.
      - minor
@@ -269,3 +269,26 @@ Review of the revised plan
      - The corner benches keep identical cells merged in m; only the mismatch bench reads
        them apart.
      - CI wall time in the README
+
+Found with the model
+--------------------
+
+The model's first comparison with the extracted channel (design notes, Real-number model) showed
+one fault of the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - In n261 the open switches' drains swing with the secondary, and their gate-drain
+       capacitance moves sw, which the band driver holds through some hundred ohms. The
+       transformer's tuning then depends on the gate's bounce, 4 degrees at 28 GHz at typical.
+     - serious
+     - A 2 pF MIM from sw to vss in the band driver holds the switch gates at RF ground.
+     - model_agreement_39g at every corner; the sparams log's n261 model error
