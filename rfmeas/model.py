@@ -339,7 +339,7 @@ def make_params(header_path, cells_path, folder, corner):
 def run_model_grid(params, folder, band, frequencies, pairs=None):
     """S21 (complex) of the model as [pair, frequency] for one band (0 n261, 1 n260), from the
     search bench in Icarus. pairs lists (code_a, code_b), every pair when not given."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     pairs = pairs if pairs is not None else [(a, b) for a in range(CODES) for b in range(CODES)]
     program = folder / "rtps_search.vvp"

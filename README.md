@@ -2,7 +2,7 @@
 
 Rigduo is a dual-band reflection-type phase shifter (RTPS) on IHP SG13G2 for one beamforming channel of a 5G NR FR2 array. It gives 16 phase states over 360 degrees in n261 (27.5 to 28.35 GHz) and in n260 (37 to 40 GHz), chosen by a band bit and two 5-bit DAC codes that a serially loaded beam-state register applies on a strobe. A lumped transformer quadrature hybrid centred near 39.1 GHz splits the input into two identical reflective loads. Each load is a pi network of MOS varactor banks around a switched-inductor transformer, whose secondary an NMOS switch shorts for n260. The design follows the dual-band RTPS of Jeong, Kang, Oh and Lee, "Frequency Reconfigurable Dual-Band Reflection-Type Phase Shifter with 360° Phase Shift Range for 5G NR FR2 Applications" (Sections II and III).
 
-Every varactor and the band switch are the kit's RF NMOS (sg13_lv_rf_nmos, rfmode=1), whose NQS, gate resistance and substrate network set the loads' loss at 28 and 39 GHz. The varactor gates sit on the pi nodes, which take the DAC voltages through 2 kOhm feeds behind series DC blocks, and their channels sit on vrf, the bypassed output of the replica bias. The load pair (both loads, their switches and rf_bias) is drawn in Magic and checked for DRC and LVS, and the sign-off simulates its extraction. The coupler, DACs and band driver are simulated from their schematics, and the state table is searched on the transistors.
+Every varactor and the band switch are the kit's RF NMOS (sg13_lv_rf_nmos, rfmode=1), whose NQS, gate resistance and substrate network set the loads' loss at 28 and 39 GHz. The varactor gates sit on the pi nodes, which take the DAC voltages through 2 kOhm feeds behind series DC blocks, and their channels sit on vrf, the bypassed output of the replica bias. The load pair (both loads, their switches and rf_bias) is drawn in Magic and checked for DRC and LVS, and the sign-off simulates its extraction. The coupler, DACs and band driver are simulated from their schematics. The state table is searched on a real-number SystemVerilog model (model/rtps_model.sv) whose parameters come from block runs of the same sheets and extraction at each corner, and the sparams bench holds the model to the transistors.
 
 ## Block diagram
 
@@ -89,15 +89,18 @@ taken from the configuration.
 
 ## Getting started
 
-The machine needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv, and the sign-off command `signoff`, which the project needs to judge every figure. Only the last line of `signoff run`, SIGNOFF PASS, means signed off. Every target that needs the kit stops with the reason when `PDK_ROOT` is unset or holds no ihp-sg13g2.
+The machine needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (with its openroad and yosys), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv, and the sign-off command `signoff`, which the project needs to judge every figure. Only the last line of `signoff run`, SIGNOFF PASS, means signed off. Every target that needs the kit stops with the reason when `PDK_ROOT` is unset or holds no ihp-sg13g2.
 
 ```
 make sparams BAND=n260 CORNER=ss    # 16 Touchstone files in build/sparams/ss/n260/
+make lut BAND=n261 CORNER=tt        # state table searched on the model, and the register's load file
 make pex                            # the n260 states on the extracted load pair against the schematic
+make flow                           # beam_state through the stock OpenROAD flow, with its slack
+make datasheet                      # doc/datasheet.rst and its plots from the sign-off run
 make test                           # the measurement code's tests
 ```
 
-`make sparams` builds the Python environment and the leaf netlists first, and runs both bands unless BAND names one. CORNER takes a corner of the locked limits (typ, ss_cold, ss_hot, ff_cold, ff_hot) or a process alone (tt, ss, ff) at 1.2 V and 27 C. The state table is searched at 1.2 V and 27 C with the corner's process, res and cap, then held at the corner. It prints its conditions and writes the table of each band to its own file. `make layout` draws the load pair (build/mag/load_pair.gds), and `make pex` extracts it in Magic and runs the 39 GHz states on it. `make control_step CORNER=ss_hot` runs the largest DAC step without a carrier on the extraction and prints how far va, vb and the varactor gates are from their final values 100 ns after it. `make beam` runs the whole channel in transient with the register in Icarus, and `make blocks` runs the block benches of the design review, the unit-cell bench of the RF varactor among them. `make lut` and `make datasheet` are not built yet and stop with an error. CI runs `.ci/run`, which builds everything, runs `make test`, `signoff run signoff/load_pair.toml` and `signoff run signoff/rigduo.toml`.
+`make sparams` builds the Python environment and the leaf netlists first, and runs both bands unless BAND names one. CORNER takes a corner of the locked limits (typ, ss_cold, ss_hot, ff_cold, ff_hot) or a process alone (tt, ss, ff) at 1.2 V and 27 C. The state table is searched at 1.2 V and 27 C with the corner's process, res and cap, then held at the corner. It prints its conditions and writes the table of each band to its own file. `make layout` draws the load pair (build/mag/load_pair.gds), and `make pex` extracts it in Magic and runs the 39 GHz states on it. `make control_step CORNER=ss_hot` runs the largest DAC step without a carrier on the extraction and prints how far va, vb and the varactor gates are from their final values 100 ns after it. `make beam` runs the whole channel in transient with the register in Icarus, and `make blocks` runs the block benches of the design review, the unit-cell bench of the RF varactor among them. `make lut` searches the table of a corner on the model, with the extracted load pair, and writes build/lut/CORNER/table.txt (every entry with its codes and the model's phase, gain and phase error at the band centre), load.txt (the 32 frames of the register, one a line) and the model's parameter file. `make flow` runs beam_state through the stock OpenROAD flow into build/flow and prints the route violations, the setup and hold slack at the slow and fast corners with a 5% derate, and the register's idle leakage. `make datasheet` builds doc/datasheet.rst and its plots from the last sign-off run, and runs the sign-off first when there is none. CI runs `.ci/run`, which builds everything, runs `make test`, `signoff run signoff/load_pair.toml` and `signoff run signoff/rigduo.toml`.
 
 ## Repository
 
@@ -107,8 +110,10 @@ make test                           # the measurement code's tests
 | spice/ | levels above the leaves (load_pair, rigduo) and the lumped coils |
 | mag/ | the Magic Tcl script that draws load_pair, and its picture's script |
 | rtl/ | beam-state register |
+| model/ | real-number model of the shifter and its table-search testbench, for Icarus |
+| flow/ | ORFS configuration, constraints and script of beam_state |
 | benches/ | ngspice decks and the bench commands |
-| rfmeas/ | measurement code: Touchstone conversion, phase error, loss, table search |
+| rfmeas/ | measurement code: Touchstone conversion, phase error, loss, the model's block runs, table search |
 | tests/ | tests of the measurement code, their inputs and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | doc/ | design review, design notes, the layout picture |
