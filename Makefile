@@ -112,9 +112,14 @@ control_step: build/mag/load_pair.gds $(NETLISTS) build/venv/.done | kit
 	signoff extract signoff/load_pair.toml load_pair
 	$(PYTHON) benches/control_step.py --corner $(CORNER)
 
-lut datasheet:
+lut:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 2
+
+# datasheet from the sign-off run, which is made first when there is none
+datasheet: build/venv/.done
+	if ! test -f build/signoff/rigduo/report.json; then $(MAKE) signoff; fi
+	$(PYTHON) doc/datasheet.py $(if $(RUN),--run "$(RUN)")
 
 clean:
 	rm -rf build

@@ -44,6 +44,8 @@ RAMP = 0.5e-9
 RAMP_SEGMENTS = 8
 GUARD = 0.25e-9
 HELD_LEAD = 3e-9
+SETTLING_LEAD = 2e-9
+SETTLING_GRID = 1e-9
 
 
 @dataclass
@@ -237,7 +239,7 @@ def step_run(setup, table, vvp, direction, step, held=False):
     width = WINDOW_CYCLES / CARRIER_HZ
     windows = [(t0 + centre - width / 2, t0 + centre + width / 2) for centre in WINDOW_CENTRES]
     stop = windows[-1][1] + GUARD + RAMP
-    record_from = windows[0][0] - GUARD - RAMP
+    record_from = t0 - SETTLING_LEAD
 
     # The carrier is on only around the windows, so the short steps are spent there alone. We keep
     # the sine free of PWL corners because every breakpoint cuts the next step tenfold.
@@ -271,6 +273,9 @@ def step_run(setup, table, vvp, direction, step, held=False):
         phases.append(np.degrees(np.angle(ratio)))
         levels.append({node: window_mean(t, data[f"v(xdut.{node})"], start, end) for node in ("va", "vb", "vrf")})
 
+    write_settling(setup.folder / f"settling_{direction}_{mode}", t, data, t0, windows, phases, levels,
+                   start_index, end_index)
+
     # the step must have landed on the second entry
     lsb = np.interp(t[-1], t, data["v(vref)"]) / 32
     for node, code in (("va", second[1]), ("vb", second[2])):
@@ -285,6 +290,22 @@ def step_run(setup, table, vvp, direction, step, held=False):
         "from": start_index,
         "to": end_index,
     }
+
+
+def write_settling(stem, t, data, t0, windows, phases, levels, start_index, end_index):
+    """Phase in each window and control nodes after the strobe, each less its value in the last window."""
+    title = f"entry {start_index} to {end_index}, strobe at {t0 * 1e9:.4f} ns, relative to the last window"
+    rows = [(((start + end) / 2 - t0) * 1e9, float(wrap180(phase - phases[-1])))
+            for (start, end), phase in zip(windows, phases)]
+    np.savetxt(f"{stem}_phase.txt", np.array(rows), fmt="%.6g", header=f"{title}\ntime_ns phase_error_deg")
+
+    # Each mean spans exactly 39 carrier cycles, so the carrier's ripple on the nodes drops out.
+    starts = np.arange(t0, t[-1] - SETTLING_GRID, SETTLING_GRID)
+    rows = [[(start - t0 + SETTLING_GRID / 2) * 1e9]
+            + [(window_mean(t, data[f"v(xdut.{node})"], start, start + SETTLING_GRID) - levels[-1][node]) * 1e3
+               for node in ("va", "vb", "vrf")]
+            for start in starts]
+    np.savetxt(f"{stem}_controls.txt", np.array(rows), fmt="%.6g", header=f"{title}\ntime_ns va_mv vb_mv vrf_mv")
 
 
 def worst(values):

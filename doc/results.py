@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import math
 import re
 import tomllib
 from collections import defaultdict
@@ -33,43 +34,66 @@ def limits():
     return {row["name"]: row for row in rows}
 
 
-def table(values_csv, run_name):
+def folded_name(name):
+    """The mismatch rows of single states fold into one row of the worst state."""
+    match = re.fullmatch(r"mismatch_(phase|gain)_s\d\d", name)
+    return f"mismatch_{match[1]}_worst_state" if match else name
+
+
+def folded_limits():
+    specs = limits()
+    for name, spec in list(specs.items()):
+        specs.setdefault(folded_name(name), spec | {"name": folded_name(name)})
+    return specs
+
+
+def read_values(values_csv):
+    """Values of each row by corner, mismatch rows folded, from a sign-off run's values.csv."""
     found = defaultdict(dict)
     with open(values_csv, newline="") as stream:
-        for entry in csv.DictReader(stream):
+        reader = csv.DictReader(stream)
+        missing = {"row", "where", "value"} - set(reader.fieldnames or [])
+        if missing:
+            raise ValueError(f"{values_csv}: no column {', '.join(sorted(missing))}")
+        for entry in reader:
+            value = float(entry["value"])
+            if not math.isfinite(value) or not entry["row"] or not entry["where"]:
+                raise ValueError(f"{values_csv}:{reader.line_num}: garbled entry {entry}")
             corner = entry["where"].split(",")[0].split()[0]
-            found[entry["row"]].setdefault(corner, []).append(float(entry["value"]))
-    specs = limits()
-    benches = sources()
+            found[entry["row"]].setdefault(corner, []).append(value)
+    if not found:
+        raise ValueError(f"{values_csv}: no values")
 
-    # mismatch rows fold into the worst state
     folded = {}
     for name, by_corner in found.items():
-        match = re.fullmatch(r"mismatch_(phase|gain)_s\d\d", name)
-        key = f"mismatch_{match[1]}_worst_state" if match else name
         for corner, numbers in by_corner.items():
-            folded.setdefault(key, {}).setdefault(corner, []).extend(numbers)
-        specs.setdefault(key, specs[name] | {"name": key})
+            folded.setdefault(folded_name(name), {}).setdefault(corner, []).extend(numbers)
+    return folded
+
+
+def limit_text(spec):
+    limit = " ".join(part for part in (f"<= {spec['max']:g}" if "max" in spec else "",
+                                       f">= {spec['min']:g}" if "min" in spec else "") if part)
+    return limit + f" {spec.get('unit', '')}".rstrip() + (" (stretch)" if spec.get("stretch") else "")
+
+
+def worst(spec, numbers):
+    return max(numbers) if "max" in spec else min(numbers)
+
+
+def table(values_csv, run_name):
+    folded = read_values(values_csv)
+    specs = folded_limits()
+    benches = sources()
 
     lines = [f"Figures of {run_name}. Source says which netlist each row's bench simulated, from the "
              "bench's cells in the sign-off configuration; the blocks it does not name are schematics.", "",
              "| Row | Limit | Source | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
     for name, by_corner in folded.items():
         spec = specs[name]
-        limit = " ".join(part for part in (f"<= {spec['max']:g}" if "max" in spec else "",
-                                           f">= {spec['min']:g}" if "min" in spec else "") if part)
-        limit += f" {spec.get('unit', '')}".rstrip() + (" (stretch)" if spec.get("stretch") else "")
-        cells = []
-        for corner in CORNERS:
-            numbers = by_corner.get(corner)
-            if not numbers:
-                cells.append("")
-            elif "max" in spec:
-                cells.append(f"{max(numbers):.3g}")
-            else:
-                cells.append(f"{min(numbers):.3g}")
+        cells = [f"{worst(spec, by_corner[corner]):.3g}" if by_corner.get(corner) else "" for corner in CORNERS]
         source = benches[spec["figure"].split(".")[0]]
-        lines.append(f"| {name} | {limit} | {source} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name} | {limit_text(spec)} | {source} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

@@ -37,3 +37,26 @@ def test_window_mean_of_a_ramp():
 @pytest.mark.parametrize("values", [[0.3, -0.5, 0.1], [0.1, -0.5, 0.3], [-0.5, 0.3, 0.1]])
 def test_worst_keeps_the_largest_magnitude(values):
     assert beam.worst(values) == -0.5
+
+
+def test_settling_files(tmp_path):
+    # va falls from 10 mV above its final level with a 20 ns time constant and carries a 5 mV carrier ripple
+    t0 = 10e-9
+    time = np.arange(0, t0 + 420e-9, PERIOD / 50)
+    after = np.clip(time - t0, 0, None)
+    data = {"v(xdut.va)": 0.6 + 0.01 * np.exp(-after / 20e-9) + 0.005 * np.sin(2 * np.pi * beam.CARRIER_HZ * time),
+            "v(xdut.vb)": np.full_like(time, 0.3), "v(xdut.vrf)": np.full_like(time, 0.4)}
+    windows = [(t0 + centre - 0.5e-9, t0 + centre + 0.5e-9) for centre in beam.WINDOW_CENTRES]
+    levels = [{"va": 0.6, "vb": 0.3, "vrf": 0.4}] * 3
+    beam.write_settling(tmp_path / "settling_0_gated", time, data, t0, windows, [10.5, 10.25, 10.0], levels, 22, 29)
+
+    lines = (tmp_path / "settling_0_gated_phase.txt").read_text().splitlines()
+    assert lines[0].startswith("# entry 22 to 29")
+    assert np.allclose(np.loadtxt(lines[2:]), [[100, 0.5], [300, 0.25], [400, 0]])
+
+    controls = np.loadtxt(tmp_path / "settling_0_gated_controls.txt")
+    assert controls[0, 0] == pytest.approx(0.5)
+    # the mean over a nanosecond of an exponential, in mV, with the ripple gone
+    expected = 10 * 20 * (np.exp(-controls[:, 0] / 20 + 0.025) - np.exp(-controls[:, 0] / 20 - 0.025))
+    assert np.allclose(controls[:, 1], expected, atol=1e-4)
+    assert np.allclose(controls[:, 2:], 0, atol=1e-9)
