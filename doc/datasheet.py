@@ -140,12 +140,16 @@ def identify(folder, report, words):
         raise InputError(f"{', '.join(changed[:5])} differ from the files that the run read; "
                          "run the sign-off again on this tree")
 
-    commit = git("rev-parse", "--short", "HEAD").strip()
+    # The report names no commit, so HEAD stands for the tree that ran only if it is older than the report.
+    written = (folder / "report.json").stat().st_mtime
+    commit, committed = git("log", "-1", "--format=%h %ct").split()
+    if int(committed) > written:
+        raise InputError(f"commit {commit} was made after the run's report.json, so the commit that ran is not "
+                         "known; run the sign-off again on this tree")
     status = [line[3:] for line in git("status", "--porcelain").splitlines()]
     clean = not [path for path in status if not generated(path)]
     command = f"signoff run {CONFIG}" + " --release" * bool(report["release"])
-    stamp = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime, datetime.timezone.utc)
-    date = stamp.strftime("%Y-%m-%d %H:%M UTC")
+    date = datetime.datetime.fromtimestamp(written, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return Run(report, command, commit, clean, date, words)
 
 

@@ -1,5 +1,6 @@
 import io
 import json
+import os
 import shutil
 import subprocess
 import sys
@@ -25,6 +26,9 @@ KNOWN_RMS_DEG = np.sqrt(90 / 16)
 def run(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASE / "run", folder)
+
+    # the copy keeps the case's time, which may be older than the commit under test
+    os.utime(folder / "report.json")
     return folder
 
 
@@ -126,11 +130,13 @@ def test_missing_report(run):
         build(run)
 
 
-@pytest.mark.parametrize("change", ["truncate", "no_checks", "partial", "other_tree"])
+@pytest.mark.parametrize("change", ["truncate", "no_checks", "partial", "other_tree", "before_commit"])
 def test_garbled_report(run, change):
     path = run / "report.json"
     if change == "truncate":
         path.write_text(path.read_text()[:200])
+    elif change == "before_commit":
+        os.utime(path, (0, 0))
     else:
         report = json.loads(path.read_text())
         if change == "no_checks":
