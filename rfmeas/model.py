@@ -17,6 +17,10 @@ LOAD_SHEET = ROOT / "build" / "netlist" / "load.spice"
 CODES = 2 ** CODE_BITS
 FREQUENCIES = (28e9, 39e9)
 
+# The block run appends its figures to a file of its own, because ngspice's notes (gmin stepping)
+# can land in the middle of a line of the log.
+RESULTS = "model_blocks.txt"
+
 # ngspice's ac lin 2 returns one point, so the runs step 1 GHz and keep the two ends
 AC_POINTS = 12
 FORMAT = "rigduo_model_parameters 1"
@@ -241,12 +245,12 @@ def block_deck(header, cells_text, cells_path, drawn=False):
     admittances = "\n".join(
         f"  let y = -i({source})\n  let g_low = real(y[0])\n  let c_low = imag(y[0]) / (2 * pi * real(frequency[0]))\n"
         f"  let g_high = real(y[{AC_POINTS - 1}])\n  let c_high = imag(y[{AC_POINTS - 1}]) / (2 * pi * real(frequency[{AC_POINTS - 1}]))\n"
-        f"  echo \"admittance {source} $&volts $&g_low $&c_low $&g_high $&c_high\"" for source in measured)
+        f"  echo \"admittance {source} $&volts $&g_low $&c_low $&g_high $&c_high\" >> {RESULTS}" for source in measured)
     # Loop variables live in the const plot, so every analysis is destroyed before they change.
     lines += [".control", "set num_threads=1", "let code_a = 0", "let step = 0", "let volts = 0", "let rest = 0",
-              "op", "let level = v(vrf_bias)", 'echo "vrf $&level"', "alter Vvrf dc = level", "destroy all",
+              "op", "let level = v(vrf_bias)", f'echo "vrf $&level" >> {RESULTS}', "alter Vvrf dc = level", "destroy all",
               f"while code_a < {CODES}", code_bit_lines("a", "  "), "  op", "  let level = v(va)",
-              '  echo "dac $&code_a $&level"', "  destroy all", "  let code_a = code_a + 1", "end",
+              f'  echo "dac $&code_a $&level" >> {RESULTS}', "  destroy all", "  let code_a = code_a + 1", "end",
               f"while step < {CV_POINTS}", f"  let volts = step * {CV_STEP}",
               *(f"  alter V{bank} dc = volts" for bank in BANKS),
               f"  ac lin {AC_POINTS} {FREQUENCIES[0]:g} {FREQUENCIES[1]:g}", admittances, "  destroy all",
@@ -254,8 +258,8 @@ def block_deck(header, cells_text, cells_path, drawn=False):
     return "\n".join(lines) + "\n", elements
 
 
-def read_block_log(text, elements):
-    """Parameters from the block log: vrf, DAC levels, and each measured one-port as
+def read_block_results(text, elements):
+    """Parameters from the block results: vrf, DAC levels, and each measured one-port as
     [volts, G at 28 GHz, C at 28 GHz, G at 39 GHz, C at 39 GHz] rows."""
     vrf = [float(line.split()[1]) for line in text.splitlines() if line.startswith("vrf ")]
     dac = [line.split()[1:] for line in text.splitlines() if line.startswith("dac ")]
@@ -325,7 +329,11 @@ def make_params(header_path, cells_path, folder, corner):
     deck_text, elements = block_deck(header_path, cells_text, cells_path, drawn=any(wires.values()))
     deck = folder / "model_blocks.sp"
     deck.write_text(deck_text)
-    vrf, dac, table = read_block_log(run_ngspice(deck), elements)
+    (folder / RESULTS).unlink(missing_ok=True)
+    run_ngspice(deck)
+    if not (folder / RESULTS).is_file():
+        raise ModelError(f"the block run wrote no {folder / RESULTS}")
+    vrf, dac, table = read_block_results((folder / RESULTS).read_text(), elements)
     coils, loss = coil_values(cells_text + "\n" + (ROOT / "spice" / "coils.spice").read_text())
     path = folder / "params.txt"
     write_params(path, corner, vrf, dac, table, elements, coils, loss, wires)
