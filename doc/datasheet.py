@@ -288,12 +288,6 @@ def corner_names():
     return [corner["name"] for corner in limits["corner"]]
 
 
-def source_of(spec, benches):
-    bench, figure = spec["figure"].split(".", 1)
-    source = benches.get(bench, "no bench yet")
-    return f"model and {source}" if figure.startswith("model_") else source
-
-
 def item_status(report, name):
     items = [item for item in report["checks"]["spec"]["items"]
              if results.folded_name(item["name"].split("/")[0]) == name]
@@ -329,7 +323,7 @@ def spec_rows(values, report, pending, corners):
         if figures:
             corner = (max if "max" in spec else min)(figures, key=figures.get)
             worst = (figures[corner], corner)
-        rows.append({"name": name, "limit": results.limit_text(spec), "source": source_of(spec, benches),
+        rows.append({"name": name, "limit": results.limit_text(spec), "source": results.source_of(spec, benches),
                      "max": spec.get("max"), "min": spec.get("min"),
                      "figures": figures, "status": status, "reason": reason, "worst": worst,
                      "stretch": bool(spec.get("stretch"))})

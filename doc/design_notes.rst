@@ -118,6 +118,15 @@ records for the phase and loss rows that stay open.
        15.7 / 14.1 (extracted)
      - typ 3.9 / 4.2, ss_cold 5.1 / 4.8, ss_hot 3.6 / 4.4, ff_cold 5.5 / 4.6, ff_hot 8.0 / 5.3
        (extracted)
+   * - 5
+     - Attempt 4 with the band switch gates held at RF ground (2 pF at the band driver), and the
+       table searched on the real-number model
+     - typ 4.9 / 5.8, ss_cold 20.9 / 12.2, ss_hot 11.9 / 6.7, ff_cold 10.5 / 9.4, ff_hot
+       5.9 / 6.3 (extracted)
+     - typ 14.1 / 13.4, ss_cold 14.5 / 13.3, ss_hot 15.3 / 14.0, ff_cold 14.4 / 12.9, ff_hot
+       14.8 / 14.2 (extracted)
+     - typ 4.0 / 4.4, ss_cold 6.8 / 4.6, ss_hot 4.6 / 4.4, ff_cold 7.9 / 4.7, ff_hot 5.9 / 5.4
+       (extracted)
 
 Attempt 1 ran as ``signoff sim signoff/rigduo.toml sparams --corner typ`` and as the stand-alone
 sparams bench at ss_hot and ff_cold, on the schematic of the working state before commit 815c45d.
@@ -150,6 +159,10 @@ misses by 0.4 degrees, and phase_error_28g misses by 0.1 degrees at ss_cold, whe
 searched at 27 C is held at -40 C. The C-V step's top shifts with temperature (bias_tracking),
 and the steep pairs near the leakage point carry that shift into phase. A lower slope cap gave
 no relief: at 600 deg/V the model's error rose to 15 to 26 degrees at every corner.
+
+Attempt 5 comes from the CI run of commit CIRUN. It changes no load, so it is a record for the
+phase rows and not for the loss rows. The section on the real-number model compares its tables
+with a transistor-level search of the same circuit.
 
 Loss stays 2 to 9 dB above the 11 dB row in every attempt. The review's probes expected about
 17 dB at 28 GHz, and lossless varactors lifted their worst state only to a reflection magnitude of 0.26 to 0.46. A
@@ -506,6 +519,19 @@ sheet for now, which ngspice cannot tell apart because no wiring inductance is m
 The model takes the two loads as equal, and the wiring between them (2 fF between the C1 nodes,
 3.4 fF between the C2 nodes) as wiring to ground. The rest of the 39 GHz error, up to 2.9 degrees
 where C1 is high and C2 low, comes from such couplings.
+
+The search on the model and the transistor-level search it replaced were both run on the circuit
+as it stands (the load pair of commit b30ff1d, the loads of commit da73404 and the band driver of
+commit 95bb8b4), each with ``signoff sim signoff/rigduo.toml sparams``. The transistor-level search
+ran from commit 8b2cffc with this band driver. At typical both found the same n261 table (4.86
+degrees at 28 GHz), and for n260 the transistor-level table is better at the centre (5.39 against
+5.76 degrees at 39 GHz) and worse over the band (19.2 against 18.0 degrees). At ss_cold the
+transistor-level tables give 19.4 and 11.0 degrees at 28 and 39 GHz, the model's 20.9 and 12.2.
+The model's own figure at ss_cold is within 0.5 degrees of the transistors at 28 GHz and 1.3 at
+39 GHz, so the difference comes from the model's small errors moving near ties of the search,
+not from a missing effect. The switch gates' RF ground is the only change of the circuit since the
+CI run of commit f9cc163, and it cost n261 at the cold slow corner, where the transistor-level
+table gave 15.1 degrees before it.
 
 Icarus 13 needed three workarounds. A module parameter declared as string cannot be passed on to an
 instance, so PARAMS has no type. $isunknown on a concatenation returned 1 for known values, so

@@ -14,17 +14,30 @@ CORNERS = ("typ", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 
 
+# benches that simulate logic rather than the circuit's netlists
+LOGIC_SOURCES = {"logic": "RTL and model", "reset": "RTL", "flow": "routed RTL"}
+
+
 def sources():
     """Which netlist each bench simulates: the drawn cells of the configuration are extracted."""
     configuration = tomllib.loads((ROOT / "signoff" / "rigduo.toml").read_text())
     drawn = {cell["name"] for cell in configuration.get("cell", []) if cell.get("layout")}
-    found = {}
+    found = dict(LOGIC_SOURCES)
     for bench in configuration.get("bench", []):
+        if bench["name"] in LOGIC_SOURCES:
+            continue
         cells = bench.get("cell", [])
         cells = [cells] if isinstance(cells, str) else cells
         extracted = sorted(drawn.intersection(cells))
         found[bench["name"]] = f"extracted {', '.join(extracted)}" if extracted else "schematic"
     return found
+
+
+def source_of(spec, benches):
+    """The source of a row: its bench's netlist, and the model for the model's own figures."""
+    bench, figure = spec["figure"].split(".", 1)
+    source = benches.get(bench, "no bench yet")
+    return f"model and {source}" if figure.startswith("model_") else source
 
 
 def limits():
@@ -87,12 +100,13 @@ def table(values_csv, run_name):
     benches = sources()
 
     lines = [f"Figures of {run_name}. Source says which netlist each row's bench simulated, from the "
-             "bench's cells in the sign-off configuration; the blocks it does not name are schematics.", "",
+             "bench's cells in the sign-off configuration; the blocks it does not name are schematics. The "
+             "logic rows name the RTL, and the model's agreement row the model beside the transistors' netlist.", "",
              "| Row | Limit | Source | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
     for name, by_corner in folded.items():
         spec = specs[name]
         cells = [f"{worst(spec, by_corner[corner]):.3g}" if by_corner.get(corner) else "" for corner in CORNERS]
-        source = benches[spec["figure"].split(".")[0]]
+        source = source_of(spec, benches)
         lines.append(f"| {name} | {limit_text(spec)} | {source} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 

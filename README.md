@@ -60,11 +60,8 @@ Figures of the CI run of commit f9cc163 on a clean clone (.ci/run, 2026-12-21). 
 | bias_sink_saturation | >= 0 mV | schematic | 78.3 | 36.4 | 67.6 | 83.6 | 112 |
 <!-- results end -->
 
-The mismatch rows give the worst of the 16 n260 states (sigma of 20 seeded samples at typ). The
-model agreement, logic, reset and flow rows have no bench yet. Rows that are not met, and parts
-that are not built yet, are listed with their reasons in signoff/pending. The loss rows,
-phase_error_28g at ss_cold and phase_error_39g_typ are not met on the RF device model, and the
-design notes give the four recorded attempts and why.
+The mismatch rows give the worst of the 16 n260 states (sigma of 20 seeded samples at typ). model_agreement_39g holds the model to the transistors on the extracted load pair at every corner, both run from the same table. The logic, reset and flow rows run once, because no corner bears on them: the logic bench checks beam_state against the model in Icarus, and the flow bench runs the stock OpenROAD flow and times the routed register at the slow and fast corners with a 5% derate. Rows that are not met are listed with their reasons in signoff/pending. The loss rows, phase_error_28g at ss_cold, phase_error_39g_typ and the band-wide phase rows are not met on the RF device model, and the design notes give the recorded attempts and why.
+
 bias_tracking, bias_stability, bias_loop_gain and bias_sink_saturation are the project's own rows
 for the varactor bias, and the load pair's own configuration holds the balance of its two loads
 (load_pair_phase_balance, at most 1 degree, extracted).
