@@ -67,3 +67,13 @@ def read_figures(text, prefix, names):
             raise BenchError(f"garbled line: {lines[0]!r}")
         figures[name] = int(match.group(1))
     return figures
+
+
+def report(text, prefix, names):
+    """Print the failed checks of a run, then its figures as 'name = count'."""
+    figures = read_figures(text, prefix, names)
+    for line in text.splitlines():
+        if line.startswith(f"{prefix} fail"):
+            print(line)
+    for name in names:
+        print(f"{name} = {figures[name]}")

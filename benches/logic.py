@@ -36,13 +36,7 @@ def run(options):
         defines={"MODEL_PARAMS": f'"{params}"'},
         plusargs=[f"+load={load}", f"+table={table}"],
     )
-    figures = icarus.read_figures(text, "logic", FIGURES)
-
-    for line in text.splitlines():
-        if line.startswith("logic fail"):
-            print(line)
-    for name in FIGURES:
-        print(f"{name} = {figures[name]}")
+    icarus.report(text, "logic", FIGURES)
 
 
 def main(argv=None):

@@ -18,13 +18,7 @@ def run(options):
     folder = icarus.run_folder(options.out)
     icarus.require_files(BENCH, REGISTER)
     text = icarus.simulate("reset_test", "reset_test", [BENCH, REGISTER], folder)
-    figures = icarus.read_figures(text, "reset", FIGURES)
-
-    for line in text.splitlines():
-        if line.startswith("reset fail"):
-            print(line)
-    for name in FIGURES:
-        print(f"{name} = {figures[name]}")
+    icarus.report(text, "reset", FIGURES)
 
 
 def main(argv=None):
