@@ -96,9 +96,8 @@ First review
    * - R13
      - Fault reruns and the 39 GHz carrier transient cost CI time.
      - minor
-     - The table is searched on the model, so a sparams run takes about 4 minutes a corner and
-       the band-driver fault can hold phase_error_39g at every corner; the carrier is switched
-       on only around the measurement windows.
+     - The band-driver fault is aimed at a sparams row at typical (phase_error_28g_typ); the
+       carrier is switched on only around the measurement windows.
      - CI wall time in the CI log
 
 Second review
