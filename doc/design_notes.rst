@@ -160,7 +160,7 @@ searched at 27 C is held at -40 C. The C-V step's top shifts with temperature (b
 and the steep pairs near the leakage point carry that shift into phase. A lower slope cap gave
 no relief: at 600 deg/V the model's error rose to 15 to 26 degrees at every corner.
 
-Attempt 5 comes from the CI run of commit CIRUN. It changes no load, so it is a record for the
+Attempt 5 comes from the CI run of commit 08739b8. It changes no load, so it is a record for the
 phase rows and not for the loss rows. The section on the real-number model compares its tables
 with a transistor-level search of the same circuit.
 
@@ -529,7 +529,10 @@ degrees at 28 GHz), and for n260 the transistor-level table is better at the cen
 transistor-level tables give 19.4 and 11.0 degrees at 28 and 39 GHz, the model's 20.9 and 12.2.
 The model's own figure at ss_cold is within 0.5 degrees of the transistors at 28 GHz and 1.3 at
 39 GHz, so the difference comes from the model's small errors moving near ties of the search,
-not from a missing effect. The switch gates' RF ground is the only change of the circuit since the
+not from a missing effect. The foot rule of the design review costs about 0.9 degrees at 39 GHz:
+the model's own best n260 table at typical gives 5.44 degrees with the foot codes left out and 4.55
+without the rule (hand runs of rfmeas.search on the typical parameters of the sparams bench of
+commit c76ac86 with the band driver of commit 95bb8b4). The switch gates' RF ground is the only change of the circuit since the
 CI run of commit f9cc163, and it cost n261 at the cold slow corner, where the transistor-level
 table gave 15.1 degrees before it.
 

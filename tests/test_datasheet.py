@@ -183,3 +183,15 @@ def test_failure_writes_nothing(run, tmp_path):
     assert done.returncode != 0
     assert "nothing was written" in done.stderr
     assert not out.exists()
+
+
+def test_idle_leakage_beside_dc_power(run):
+    text, _ = build(run)
+    assert "The register draws 442 nW of leakage while idle" in text
+
+
+@pytest.mark.parametrize("text", ["route_violations = 0\n", "idle_leakage_nw = 4x2\n"])
+def test_missing_or_garbled_leakage(run, text):
+    (run / "spec" / "flow" / "typ" / "command.log").write_text(text)
+    with pytest.raises(datasheet.InputError, match="idle_leakage_nw"):
+        build(run)

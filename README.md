@@ -66,12 +66,7 @@ bias_tracking, bias_stability, bias_loop_gain and bias_sink_saturation are the p
 for the varactor bias, and the load pair's own configuration holds the balance of its two loads
 (load_pair_phase_balance, at most 1 degree, extracted).
 
-That CI run took 44 minutes on 8 cores (235 CPU minutes), over the 30 minutes aimed at. The
-longest bench is beam: at each corner it searches both bands' tables on the extracted load pair
-(6 to 8 minutes) and then runs two carrier transients of about 10 minutes each. The sign-off's own
-values file marks every row "schematic", while its run notes list only coupler, dac5 and
-band_driver as schematics for the benches that name load_pair, so the Source column above is
-taken from the configuration.
+The CI run of commit 08739b8 took 54 minutes on 8 cores (239 CPU minutes), over the 30 minutes aimed at: 34 minutes of benches and 18 minutes of planted faults, whose sparams runs cover every corner for the model's fault. The longest bench is beam, which runs two carrier transients of about 6 minutes each at every corner after its table search on the model. The sign-off's own values file marks every row "schematic", while its run notes list only coupler, dac5 and band_driver as schematics for the benches that name load_pair, so the Source column above is taken from the configuration.
 
 ## Ports
 
