@@ -4,11 +4,15 @@ from pathlib import Path
 
 import numpy as np
 
-from .channel import LOGIC_HIGH, code_bit_lines, code_sources
+from .channel import LOGIC_HIGH, ROOT, code_bit_lines, code_sources
 from .header import with_temperature
 from .runner import run_ngspice
 
 CODES = 32
+
+# A schematic cells file leaves load_pair to the top level's own file. After an extracted pair,
+# ngspice ignores this second definition.
+LOAD_PAIR = ROOT / "spice" / "load_pair.spice"
 TEMPERATURES = (-40, 27, 85)
 CARRIER = 39e9
 
@@ -21,6 +25,7 @@ FOOT_SHARE = 0.10
 DECK = """* C-V step of the C1 bank of load A, {temp} C
 .include "{header}"
 .include "{cells}"
+.include "{load_pair}"
 .option rshunt=1e12
 Vref vref 0 {{vref}}
 {code_sources}
@@ -79,6 +84,7 @@ def foot_codes(header_path, cells_path, folder):
         header.write_text(with_temperature(header_text, temp))
         deck = folder / f"foot_{temp}.sp"
         deck.write_text(DECK.format(temp=temp, header=header.resolve(), cells=Path(cells_path).resolve(),
+                                    load_pair=LOAD_PAIR,
                                     code_sources=code_sources(), high=LOGIC_HIGH, codes=CODES, carrier=CARRIER,
                                     bits_a=code_bit_lines("a", "  ")))
         curve = read_curve(run_ngspice(deck))
