@@ -14,7 +14,7 @@ from rfmeas.channel import corner, extracted_cells, standalone_inputs  # noqa: E
 
 CELL_LIBRARY = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# largest step of the CI run's table, and its way back
+# the step of the design notes (Control settling), codes 19/31 to 30/17, and its way back
 FIRST = (19, 31)
 SECOND = (30, 17)
 STEP_AT = 20e-9

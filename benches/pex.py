@@ -29,7 +29,7 @@ def main():
     header = folder / "corner_header.spice"
     header.write_text(header_text)
 
-    drawn = extracted_cells(folder, merged=False)
+    drawn = extracted_cells(folder)
 
     results = {}
     for view, netlist in (("schematic", cells), ("extracted", drawn)):

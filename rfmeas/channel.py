@@ -135,13 +135,12 @@ def standalone_inputs(corner_name, folder):
     return header.read_text(), cells, folder
 
 
-def extracted_cells(folder, merged=True):
-    """A cells file in folder with the extracted load pair ahead of every leaf schematic, so the top
-    level's own load_pair is ignored. merged joins the extraction's parallel fingers."""
+def extracted_cells(folder):
+    """A cells file in folder with the extracted load pair, its parallel fingers merged, ahead of
+    every leaf schematic, so the top level's own load_pair is ignored."""
     if not EXTRACTED.is_file():
         raise SystemExit(f"missing {EXTRACTED}: run signoff extract signoff/load_pair.toml load_pair first")
-    drawn = EXTRACTED.read_text()
-    cells = Path(folder) / ("cells_extracted.spice" if merged else "cells_extracted_unmerged.spice")
-    cells.write_text((merge_copies(drawn) if merged else drawn) + "".join(
+    cells = Path(folder) / "cells_extracted.spice"
+    cells.write_text(merge_copies(EXTRACTED.read_text()) + "".join(
         (ROOT / "build" / "netlist" / f"{leaf}.spice").read_text() for leaf in LEAVES))
     return cells.resolve()
