@@ -10,6 +10,10 @@ from .runner import run_ngspice  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "rigduo.spice"
+
+# A schematic cells file leaves load_pair to the top level's own file. After an extracted pair,
+# ngspice ignores this second definition.
+LOAD_PAIR = ROOT / "spice" / "load_pair.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "load_pair.spice"
 LIMITS = ROOT / "signoff" / "rigduo.limits.toml"
 LEAVES = ("coupler", "load", "rf_bias", "dac5", "band_driver")

@@ -4,15 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .channel import LOGIC_HIGH, ROOT, code_bit_lines, code_sources
+from .channel import LOAD_PAIR, LOGIC_HIGH, code_bit_lines, code_sources
 from .header import with_temperature
 from .runner import run_ngspice
 
 CODES = 32
-
-# A schematic cells file leaves load_pair to the top level's own file. After an extracted pair,
-# ngspice ignores this second definition.
-LOAD_PAIR = ROOT / "spice" / "load_pair.spice"
 TEMPERATURES = (-40, 27, 85)
 CARRIER = 39e9
 

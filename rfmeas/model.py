@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .channel import CODE_BITS, ROOT, code_bit_lines
+from .channel import CODE_BITS, LOAD_PAIR, ROOT, code_bit_lines
 from .figures import STATE_STEP_DEG, STATES, wrap180
 from .runner import run_ngspice
 
@@ -210,7 +210,7 @@ def block_deck(header, cells_text, cells_path, drawn=False):
     coupler = subckt_lines(cells_text, "coupler")
     lines = [f"* Rigduo model parameters from block runs",
              f'.include "{Path(header).resolve()}"', f'.include "{Path(cells_path).resolve()}"',
-             f'.include "{ROOT / "spice" / "load_pair.spice"}"',
+             f'.include "{LOAD_PAIR}"',
              ".option rshunt=1e12", "Vref vref 0 {vref}"]
 
     # vrf from the load pair's own bias, its RF pins left open
