@@ -250,15 +250,7 @@ def read_settling(folder):
 
 def read_leakage(folder):
     """The register's idle leakage (nW) that the flow bench prints beside its slack."""
-    path = folder / "command.log"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error}") from None
-    found = re.findall(r"^idle_leakage_nw = ([0-9.eE+-]+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise InputError(f"{path} prints idle_leakage_nw {len(found)} times, expected once")
-    return float(found[0])
+    return printed_figures(folder / "command.log", ["idle_leakage_nw"])["idle_leakage_nw"]
 
 
 def read_pending(path):
