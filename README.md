@@ -76,7 +76,7 @@ bias_tracking, bias_stability, bias_loop_gain and bias_sink_saturation are the p
 for the varactor bias, and the load pair's own configuration holds the balance of its two loads
 (load_pair_phase_balance, at most 1 degree, extracted).
 
-The CI run of commit 5796db6 took 58 minutes on 8 cores (239 CPU minutes), over the 30 minutes aimed at: 36 minutes of benches and 20 minutes of planted faults, whose sparams runs cover every corner for the model's fault. The longest bench is beam, which runs two carrier transients of about 6 minutes each at every corner after its table search on the model. The datasheet (doc/datasheet.rst) was generated from the same run. The commits after it change `make pex` (merged extraction) and one comment of the control-step bench, which CI does not run, and add the README table and the datasheet. The sign-off's own values file marks every row "schematic", while its run notes list only coupler, dac5 and band_driver as schematics for the benches that name load_pair, so the Source column above is taken from the configuration.
+The CI run of commit 5796db6 took 58 minutes on 8 cores (239 CPU minutes), over the 30 minutes aimed at: 36 minutes of benches and 20 minutes of planted faults, whose sparams runs cover every corner for the model's fault. The longest bench is beam, which runs two carrier transients of about 6 minutes each at every corner after its table search on the model. The datasheet (doc/datasheet.rst) was generated from the same run. The commits after it change `make pex` (merged extraction) and one comment of the control-step bench, which CI does not run, add the README table and the datasheet, name the top level's load_pair file once for the foot and block decks (the decks they write are byte-identical) and let the datasheet read the register's leakage through its own figure reader. The sign-off's own values file marks every row "schematic", while its run notes list only coupler, dac5 and band_driver as schematics for the benches that name load_pair, so the Source column above is taken from the configuration.
 
 ## Ports
 
