@@ -170,6 +170,10 @@ load that reaches every phase with a capacitance ratio near 2.5 must sit near it
 where the coils' Q of 12 and the varactors' Q of 3 to 9 set the loss. We take the loss rows to be
 out of reach on this kit's varactor, and they stay listed as open with these records.
 
+Attempts 1 to 4 each have a plain-text record of their own as well, which gives the run, the
+corners that ran and those that did not, and in the fourth the bound search of the design review
+(D7 and E7). The locked limits name these records for the two mean loss rows.
+
 Switched inductor
 -----------------
 

@@ -2,7 +2,7 @@ Design review
 =============
 
 The architecture was reviewed twice before the circuits were drawn. Each finding below is a case
-that breaks it, the fix that went into the design, and the bench or test that now shows it.
+that breaks it, the fix in the design, and the bench or test that covers it.
 Severity is the reviewers' own grading.
 
 First review
@@ -292,3 +292,129 @@ one fault of the circuit.
      - serious
      - A 2 pF MIM from sw to vss in the band driver holds the switch gates at RF ground.
      - model_agreement_39g at every corner; the sparams log's n261 model error
+
+Review of the drawn shifter
+---------------------------
+
+The drawn shifter (load pair, model, logic and flow) was reviewed by reading its sheets, script and
+benches, by short runs at typical and ss_cold on copies of the extraction, and by a bound search of
+the whole shifter in numpy, which ran outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D6
+     - The C-V step covers only DAC codes 14.6 to 24.3 at ss, so near mid-step one LSB moves a
+       state by 22 to 31 degrees. The ss table gives 14.35 degrees at 28 GHz at its own search
+       conditions and 20.9 held at -40 C, and perfect tracking of the step's midpoint still
+       leaves 16.5.
+     - serious
+     - dac5 is an R-2R ladder of rppd whose output an rppd network (1.5R to vref, 3R to vss)
+       scales and offsets, so that the 32 codes span about 0.40 to 0.98 V across the step.
+     - phase_error rows at every corner; the dac5 check's span and INL
+   * - D7
+     - A bound search of the specified architecture found at best 13.4 dB mean loss at 28 GHz
+       and 14.3 dB at 39 GHz, with the varactors dissipating 61 to 65% of the loads' loss, so
+       with the four attempts (12.1 to 19.9 dB) the mean loss rows are out of reach. The same
+       search met the loss spread (+-2.4 and +-2.5 dB at typical, no wiring) at 0.35 um, a
+       length no attempt had tried.
+     - serious
+     - None that eases a limit. The locked limits mark loss_mean_n261 and loss_mean_n260 out of
+       reach with the records of attempts 1 to 4, which give each attempt's runs and the bound
+       search. The loss spread rows are not marked and stay open.
+     - the out_of_reach entries of the locked limits, with the four attempt records
+   * - D8
+     - The bias bench ran on the leaf schematics of load and rf_bias and never read the
+       start-up transient of its deck. On the extraction at typical the loop gives 55.7 degrees
+       and 22.2 dB, against 58.4 and 22.1 on the schematic.
+     - serious
+     - The bias bench runs on the drawn block at every corner, also at the codes of the
+       table's largest step, and prints the start-up time. bias_stability and bias_startup are
+       locked rows.
+     - bias_stability and bias_startup on the extracted load pair at every corner
+
+Two of the lesser findings of the same review changed the design or its build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 8 32 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - dac5 is binary-weighted where the specification names an R-2R ladder.
+     - lesser
+     - dac5 is the R-2R ladder of rppd with the span network of D6.
+     - the dac5 check's span and INL
+   * - ``make sparams`` simulates the schematic pair while the sign-off and ``make lut``
+       simulate the extraction.
+     - lesser
+     - ``make sparams`` simulates the extracted load pair, as the sign-off and ``make lut`` do.
+     - a test of the make targets (tests/test_make.py)
+
+Review of the plan's third revision
+-----------------------------------
+
+The changes after D6 to D8 (the DAC's span network, the bias rows on the drawn block and the
+out-of-reach records) were reviewed again by reading and hand calculation with the kit's rppd and
+cap_rfcmim models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At R = 5 kOhm the span network (Rout = R/2) draws 0.272 mW per DAC at code 11, so the
+       pair 11/11 reaches 0.61 mW at typical with the rest of the circuit, and the search never
+       looks at power. A 12.8 ns slow mode (Cpi through both DAC outputs and feeds) would need R
+       of at most 3.3 kOhm, where the worst pair draws 0.90 mW.
+     - serious
+     - R is near 5.5 kOhm, so Rout is about 2.75 kOhm. The search keeps every chosen pair within
+       the power row, and the control-step deck runs the largest step at ss_hot.
+     - dc_power and settling_39g; the control-step deck at ss_hot
+   * - E4
+     - The design notes hold the mean loss of attempts 1 to 3 at three corners only (attempt 2's
+       ss_cold and ss_hot did not finish), and attempts 1 and 2 ran on the schematic with a
+       stand-alone bench.
+     - moderate
+     - Each attempt record gives the corners that ran, names those that did not or whose figures
+       were not recorded, and says whether its figures came from the schematic or the
+       extraction.
+     - the four attempt records named by the out_of_reach entries of the locked limits
+   * - E5
+     - bias_startup allows 5 us from the end of the 1 us vref ramp, but the deck ran 4 us in all
+       and counted from the ramp's start.
+     - minor
+     - The start-up transient runs for at least 7 us, and the time is counted from the end of
+       the ramp.
+     - bias_startup
+   * - E6
+     - A design at 0.35 um that covers 360 degrees at typical, with its pairs held from 27 C,
+       gives 15.5 degrees at 28 GHz and -40 C with vrf held, 12.1 with the C-V midpoint tracked
+       within 15 mV and 6.4 with ideal tracking, because the C-V shape changes too. The budget
+       allowed 8 degrees for a 15 mV residual.
+     - serious
+     - The temperature budget carries these figures (6 to 8 degrees with the midpoint held
+       within 5 mV). bias_tracking allows 6 mV and is at 15.6 to 16.1 mV, listed as open. The
+       search prefers low slopes among near ties.
+     - bias_tracking; phase_error_28g at ss_cold and ff_cold
+   * - E7
+     - With the cells as drawn, the RF capacitors as cap_rfcmim tiles, the vrf bypass in the
+       RF return and the bank wiring's resistance, the bound search's best mean loss is 15.4 dB
+       in both bands, not 13.4 and 14.3 dB. Its spread (+-2.43 and +-2.52 dB) is at the limit.
+     - moderate
+     - The attempt records carry this figure and the bound model's check against the reference
+       design. The loss spread rows stay a design target with no margin expected.
+     - the four attempt records; loss_spread_n261 and loss_spread_n260 at every corner
