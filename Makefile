@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON := build/venv/bin/python
 LEAVES := coupler load rf_bias dac5 band_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-LEAF_CHECKS := $(patsubst %,build/blocks/leaf_checks/%.txt,dac5_check band_driver_check)
+LEAF_CHECKS := build/blocks/leaf_checks/band_driver_check.txt
 BAND ?=
 CORNER ?= typ
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
@@ -77,12 +77,13 @@ beam: $(NETLISTS) build/venv/.done build/logic/beam_state.vvp | kit
 # block benches of the design review, results in build/blocks/
 blocks: $(NETLISTS) build/venv/.done $(LEAF_CHECKS) | kit
 	$(PYTHON) benches/unit_cell.py
+	$(PYTHON) benches/dac5_check.py --jobs 2
 	$(PYTHON) benches/cv_step.py --jobs 2
 	$(PYTHON) benches/load_coverage.py --jobs 2
 	$(PYTHON) benches/coupler_check.py
 	$(PYTHON) benches/bias_loop.py --jobs 2
 
-# dac5 and band_driver decks, run from benches/ with the kit's init file of leaf_checks
+# band_driver deck, run from benches/ with the kit's init file of leaf_checks
 build/blocks/leaf_checks/.spiceinit: | kit
 	mkdir -p $(@D)
 	cp $(KIT)/libs.tech/ngspice/.spiceinit $@

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import beam_digital  # noqa: E402
 from rfmeas import largest_step, runner, wrap180  # noqa: E402
-from rfmeas.channel import corner, signoff_inputs, standalone_inputs  # noqa: E402
+from rfmeas.channel import corner, dac_level, dac_lsb, signoff_inputs, standalone_inputs  # noqa: E402
 from rfmeas.search import search_table  # noqa: E402
 
 VVP = ROOT / "build" / "logic" / "beam_state.vvp"
@@ -183,7 +183,8 @@ def sweep_states(setup, table, vvp):
     t = data["time"]
 
     # codes, band switch and power per entry
-    lsb = np.interp(0.0, t, data["v(vref)"]) / 32
+    vref = np.interp(0.0, t, data["v(vref)"])
+    lsb = dac_lsb(vref)
     power = data["v(vdd_shifter)"] * -data["i(vvdd_shifter)"] + data["v(vref)"] * -data["i(vvref)"]
     applied = 0
     powers = []
@@ -191,8 +192,8 @@ def sweep_states(setup, table, vvp):
         check = strobe + CHECK_DELAY
         va, vb, sw, vdd = (np.interp(check, t, data[f"v({node})"])
                            for node in ("xdut.va", "xdut.vb", "xdut.sw", "vdd_shifter"))
-        error_a = va - code_a * lsb
-        error_b = vb - code_b * lsb
+        error_a = va - dac_level(code_a, vref)
+        error_b = vb - dac_level(code_b, vref)
         switch_good = sw > (1 - SWITCH_MARGIN) * vdd if band else sw < SWITCH_MARGIN * vdd
         good = abs(error_a) <= lsb / 2 and abs(error_b) <= lsb / 2 and switch_good
         applied += good
@@ -277,9 +278,9 @@ def step_run(setup, table, vvp, direction, step, held=False):
                    start_index, end_index)
 
     # the step must have landed on the second entry
-    lsb = np.interp(t[-1], t, data["v(vref)"]) / 32
+    vref = np.interp(t[-1], t, data["v(vref)"])
     for node, code in (("va", second[1]), ("vb", second[2])):
-        if abs(levels[-1][node] - code * lsb) > lsb / 2:
+        if abs(levels[-1][node] - dac_level(code, vref)) > dac_lsb(vref) / 2:
             sys.exit(f"beam: {name} ends with {node} at {levels[-1][node]:.4f} V, not code {code}")
 
     return {

@@ -38,9 +38,18 @@ def options(description):
     return parser
 
 
-def header(process, temp, vdd, vref=1.2):
+# crossings of the ranges: MOS and passives from opposite ends, the supply at its low end
+CROSSINGS = {
+    "ss_cold_bcs": ("ss", -40, 1.08, "bcs"),
+    "ff_hot_wcs": ("ff", 85, 1.08, "wcs"),
+    "ff_wcs": ("ff", 27, 1.2, "wcs"),
+    "ss_bcs": ("ss", 27, 1.2, "bcs"),
+}
+
+
+def header(process, temp, vdd, passive=None, vref=1.2):
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    passive = PASSIVES[process]
+    passive = passive or PASSIVES[process]
     lines = [
         f".lib {models}/cornerMOSlv.lib mos_{process}",
         f".lib {models}/cornerMOShv.lib mos_{process}",

@@ -22,6 +22,10 @@ BAND_BIT = {"n261": 0, "n260": 1}
 CODE_BITS = 5
 LOGIC_HIGH = 1.2
 
+# dac5's ideal transfer: the ladder's vref code/32 halved and lifted by vref/3 by its span network
+DAC_OFFSET = 1 / 3
+DAC_STEP = 1 / 64
+
 # RF ports, code inputs and the top instance
 PORTS = """Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
@@ -29,6 +33,15 @@ Vport_in rf_in 0 dc 0 ac 1 portnum=1 z0=50
 Vport_out rf_out 0 dc 0 ac 0 portnum=2 z0=50
 Xdut rf_in rf_out a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 band vdd vref 0 rigduo
 """
+
+
+def dac_level(code, vref):
+    """Ideal dac5 output of a code, in volts."""
+    return vref * (DAC_OFFSET + DAC_STEP * code)
+
+
+def dac_lsb(vref):
+    return vref * DAC_STEP
 
 
 def code_sources(band_volts=0.0):

@@ -21,6 +21,9 @@ FREQUENCIES = (28e9, 39e9)
 # can land in the middle of a line of the log.
 RESULTS = "model_blocks.txt"
 
+# DC power of the DAC levels and of rf_bias, beside the parameter file, for the search's power rule
+POWER = "dc_power.txt"
+
 # ngspice's ac lin 2 returns one point, so the runs step 1 GHz and keep the two ends
 AC_POINTS = 12
 FORMAT = "rigduo_model_parameters 1"
@@ -217,7 +220,7 @@ def block_deck(header, cells_text, cells_path, drawn=False):
     lines += ["Xbias open_ta open_n1a open_p2a 0 open_tb open_n1b open_p2b 0 0 0 0 vrf_bias vref 0 load_pair",
               "Vvrf vrf 0 0"]
     lines += [f"Va{bit} a{bit} 0 0" for bit in range(CODE_BITS)]
-    lines += ["Xdac a0 a1 a2 a3 a4 va vref 0 dac5"]
+    lines += ["Vref_dac vref_dac 0 {vref}", "Xdac a0 a1 a2 a3 a4 va vref_dac 0 dac5"]
 
     # banks: gate on a swept source, channel on vrf
     for bank, name in BANKS.items():
@@ -248,9 +251,11 @@ def block_deck(header, cells_text, cells_path, drawn=False):
         f"  echo \"admittance {source} $&volts $&g_low $&c_low $&g_high $&c_high\" >> {RESULTS}" for source in measured)
     # Loop variables live in the const plot, so every analysis is destroyed before they change.
     lines += [".control", "set num_threads=1", "let code_a = 0", "let step = 0", "let volts = 0", "let rest = 0",
-              "op", "let level = v(vrf_bias)", f'echo "vrf $&level" >> {RESULTS}', "alter Vvrf dc = level", "destroy all",
+              "op", "let level = v(vrf_bias)", "let watts = -v(vref) * i(Vref)",
+              f'echo "vrf $&level $&watts" >> {RESULTS}', "alter Vvrf dc = level", "destroy all",
               f"while code_a < {CODES}", code_bit_lines("a", "  "), "  op", "  let level = v(va)",
-              f'  echo "dac $&code_a $&level" >> {RESULTS}', "  destroy all", "  let code_a = code_a + 1", "end",
+              "  let watts = -v(vref_dac) * i(Vref_dac)",
+              f'  echo "dac $&code_a $&level $&watts" >> {RESULTS}', "  destroy all", "  let code_a = code_a + 1", "end",
               f"while step < {CV_POINTS}", f"  let volts = step * {CV_STEP}",
               *(f"  alter V{bank} dc = volts" for bank in BANKS),
               f"  ac lin {AC_POINTS} {FREQUENCIES[0]:g} {FREQUENCIES[1]:g}", admittances, "  destroy all",
@@ -260,9 +265,12 @@ def block_deck(header, cells_text, cells_path, drawn=False):
 
 def read_block_results(text, elements):
     """Parameters from the block results: vrf, DAC levels, and each measured one-port as
-    [volts, G at 28 GHz, C at 28 GHz, G at 39 GHz, C at 39 GHz] rows."""
-    vrf = [float(line.split()[1]) for line in text.splitlines() if line.startswith("vrf ")]
+    [volts, G at 28 GHz, C at 28 GHz, G at 39 GHz, C at 39 GHz] rows; then the DC power from
+    vref of rf_bias and of one DAC at each code."""
+    vrf = [line.split()[1:] for line in text.splitlines() if line.startswith("vrf ")]
     dac = [line.split()[1:] for line in text.splitlines() if line.startswith("dac ")]
+    if any(len(words) != 2 for words in vrf) or any(len(words) != 3 for words in dac):
+        raise ModelError("block log vrf or DAC line of the wrong width")
     rows = {}
     for line in text.splitlines():
         if line.startswith("admittance "):
@@ -272,7 +280,7 @@ def read_block_results(text, elements):
             rows.setdefault(words[1], []).append([float(word) for word in words[2:]])
     if len(vrf) != 1 or len(dac) != CODES:
         raise ModelError(f"block log holds {len(vrf)} vrf lines and {len(dac)} DAC lines")
-    if [int(float(code)) for code, _ in dac] != list(range(CODES)):
+    if [int(float(code)) for code, _, _ in dac] != list(range(CODES)):
         raise ModelError("block log DAC codes are out of order")
     sources = [f"v{bank}" for bank in BANKS] + ["vsw_on", "vsw_off"] + [f"v_{label}" for label in elements]
     for source in sources:
@@ -281,7 +289,36 @@ def read_block_results(text, elements):
     table = {source: np.array(rows[source]) for source in sources}
     if not all(np.all(np.isfinite(values)) for values in table.values()):
         raise ModelError("block log holds a value that is not finite")
-    return vrf[0], [float(level) for _, level in dac], table
+    power = {"bias": float(vrf[0][1]), "dac": [float(watts) for _, _, watts in dac]}
+    return float(vrf[0][0]), [float(level) for _, level, _ in dac], table, power
+
+
+def write_power(path, dac, power):
+    """DC power from vref of rf_bias, then each DAC code's level and power, in volts and watts."""
+    lines = [f"bias {power['bias']:.6e}"]
+    lines += [f"dac {code} {level:.6e} {watts:.6e}" for code, (level, watts) in enumerate(zip(dac, power["dac"]))]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_power(params):
+    """(rf_bias power, DAC levels, DAC power per code) from the file beside a parameter file."""
+    path = Path(params).parent / POWER
+    bias, levels, power = None, [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            if words[:1] == ["bias"] and len(words) == 2:
+                bias = float(words[1])
+            elif words[:1] == ["dac"] and len(words) == 4 and int(words[1]) == len(levels):
+                levels.append(float(words[2]))
+                power.append(float(words[3]))
+            else:
+                raise ValueError
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unreadable line {line!r}") from None
+    if bias is None or len(levels) != CODES or not np.all(np.isfinite([bias, *levels, *power])):
+        raise ModelError(f"{path} holds no bias power or not {CODES} finite DAC codes")
+    return bias, np.array(levels), np.array(power)
 
 
 def write_params(path, corner, vrf, dac, table, elements, coils, loss, wires):
@@ -333,10 +370,11 @@ def make_params(header_path, cells_path, folder, corner):
     run_ngspice(deck)
     if not (folder / RESULTS).is_file():
         raise ModelError(f"the block run wrote no {folder / RESULTS}")
-    vrf, dac, table = read_block_results((folder / RESULTS).read_text(), elements)
+    vrf, dac, table, power = read_block_results((folder / RESULTS).read_text(), elements)
     coils, loss = coil_values(cells_text + "\n" + (ROOT / "spice" / "coils.spice").read_text())
     path = folder / "params.txt"
     write_params(path, corner, vrf, dac, table, elements, coils, loss, wires)
+    write_power(folder / POWER, dac, power)
     print(f"model parameters: vrf {vrf:.4f} V, DAC {dac[0]:.4f} to {dac[-1]:.4f} V, wiring "
           + ", ".join(f"{node} {value * 1e15:.2f} fF" for node, value in wires.items()))
     return path

@@ -1,17 +1,17 @@
 """State-table search on the real-number model, with parameters from block runs at the corner."""
 
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from .channel import BAND_BIT
+from .channel import BAND_BIT, LIMITS
 from .figures import BANDS, STATE_STEP_DEG, STATES, wrap180
 from .foot import foot_codes
 from .header import search_conditions, search_header
-from .model import make_params, run_model_grid
+from .model import make_params, read_power, run_model_grid
 
 CODES = 32
-LSB_VOLTS = 1.2 / CODES
 # search frequencies of each band (first, last, points), the judged ones among them
 SWEEPS = {
     "n261": (27.5e9, 28.35e9, 18),
@@ -33,6 +33,17 @@ EDGE_WEIGHT = 0.5
 # Steeper pairs turn DAC offsets, bias drift and the settling tail into phase error.
 SLOPE_CAP_DEG_PER_V = 1000.0
 
+# The power row is judged at typical, so only a search at the typical process drops pairs over it.
+POWER_PROCESS = "tt"
+
+
+def power_limit_watts():
+    """The dc_power row's limit, from the locked limits."""
+    rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "dc_power"]
+    if len(rows) != 1 or rows[0].get("unit") != "mW" or "max" not in rows[0]:
+        raise ValueError("the limits hold no single dc_power row with a maximum in mW")
+    return rows[0]["max"] * 1e-3
+
 
 def _judged(frequencies, band):
     indices = []
@@ -44,11 +55,15 @@ def _judged(frequencies, band):
     return indices
 
 
-def phase_slope(phase):
-    """Largest |d phase / d control| in degrees per volt at each code pair, from neighbours."""
+def phase_slope(phase, levels):
+    """Largest |d phase / d control| in degrees per volt at each code pair, from neighbours, with
+    the DAC's output level of each code in volts."""
+    volts = np.diff(np.asarray(levels, dtype=float))
+    if volts.shape != (CODES - 1,) or not np.all(volts > 0):
+        raise ValueError(f"DAC levels must rise over {CODES} codes")
     slopes = []
     for axis in (0, 1):
-        step = wrap180(np.diff(phase, axis=axis)) / LSB_VOLTS
+        step = wrap180(np.diff(phase, axis=axis)) / (volts[:, None] if axis == 0 else volts[None, :])
         padded = np.abs(step)
         forward = np.concatenate([padded, np.take(padded, [-1], axis=axis)], axis=axis)
         backward = np.concatenate([np.take(padded, [0], axis=axis), padded], axis=axis)
@@ -68,11 +83,11 @@ def _score(phases, losses, centre):
     return float(weighted), float(rms[centre]), float(deviation)
 
 
-def choose_states(frequencies, s, band, slope_cap=SLOPE_CAP_DEG_PER_V, foot=()):
+def choose_states(frequencies, s, band, levels, slope_cap=SLOPE_CAP_DEG_PER_V, foot=(), power=None, power_limit=None):
     """16 code pairs (state order) for one band.
 
-    Only pairs whose phase slope at the band centre is within slope_cap, and with neither
-    code in foot, take part. State k aims at phase0 + k x 22.5 degrees at every judged
+    Only pairs whose phase slope at the band centre is within slope_cap, with neither code in
+    foot and, when power is given as [code_a, code_b] in watts, within power_limit, take part. State k aims at phase0 + k x 22.5 degrees at every judged
     frequency of the band. A set's cost is its weighted RMS error plus DEG_PER_DB for each dB
     that a state's loss, at any judged frequency, lies more than LOSS_MARGIN_DB from the
     set's mean there. We scan phase0 and the loss level at the centre, take the smallest slope
@@ -83,14 +98,17 @@ def choose_states(frequencies, s, band, slope_cap=SLOPE_CAP_DEG_PER_V, foot=()):
     centre = judged.index(centre_index)
     phase_all = np.degrees(np.angle(s[:, :, judged, 1, 0])).reshape(CODES * CODES, -1)
     loss_all = -20 * np.log10(np.abs(s[:, :, judged, 1, 0])).reshape(CODES * CODES, -1)
-    slope_all = phase_slope(np.degrees(np.angle(s[:, :, centre_index, 1, 0]))).ravel()
+    slope_all = phase_slope(np.degrees(np.angle(s[:, :, centre_index, 1, 0])), levels).ravel()
 
     codes = np.arange(CODES)
     off_foot = ~np.isin(codes, list(foot))
     usable = (off_foot[:, None] & off_foot[None, :]).ravel()
+    if power is not None:
+        usable &= (np.asarray(power) <= power_limit).ravel()
     allowed = np.flatnonzero((slope_all <= slope_cap) & usable)
     if allowed.size < STATES:
-        raise ValueError(f"only {allowed.size} code pairs lie within the {slope_cap:g} deg/V slope cap and off the foot")
+        raise ValueError(f"only {allowed.size} code pairs lie within the {slope_cap:g} deg/V slope cap, "
+                         "off the foot and within the power limit")
     phases, loss, slope = phase_all[allowed], loss_all[allowed], slope_all[allowed]
     phase = phases[:, centre]
 
@@ -136,10 +154,10 @@ def choose_states(frequencies, s, band, slope_cap=SLOPE_CAP_DEG_PER_V, foot=()):
     return [divmod(int(allowed[index]), CODES) for index in picks]
 
 
-def state_slopes(frequencies, s, band, states):
+def state_slopes(frequencies, s, band, states, levels):
     """Phase slope (deg/V) at the band centre of each chosen pair, from the search grid."""
     centre = int(np.argmin(np.abs(frequencies - CENTRES[band])))
-    slope = phase_slope(np.degrees(np.angle(s[:, :, centre, 1, 0])))
+    slope = phase_slope(np.degrees(np.angle(s[:, :, centre, 1, 0])), levels)
     return [float(slope[a, b]) for a, b in states]
 
 
@@ -163,10 +181,21 @@ def search_band(band, header_path, cells_path, folder, foot=None, params=None):
     frequencies, s = model_grid(band, params, folder)
     if foot is None:
         foot = foot_codes(header_path, cells_path, folder)
-    states = choose_states(frequencies, s, band, foot=foot)
-    slopes = state_slopes(frequencies, s, band, states)
+
+    # DC power of each pair: rf_bias and both DACs from vref, at the search's conditions
+    bias, levels, dac_power = read_power(params)
+    power = bias + dac_power[:, None] + dac_power[None, :]
+    limit = power_limit_watts()
+    process = search_conditions(Path(header_path).read_text())["process"]
+    judged = process == POWER_PROCESS
+    states = choose_states(frequencies, s, band, levels, foot=foot, power=power if judged else None, power_limit=limit)
+    slopes = state_slopes(frequencies, s, band, states, levels)
     print(f"{band} search on the model: code_a/code_b (slope deg/V) " +
           " ".join(f"{a}/{b} ({slope:.0f})" for (a, b), slope in zip(states, slopes)))
+    worst = max(power[a, b] for a, b in states)
+    print(f"{band} worst chosen pair draws {worst * 1e3:.3f} mW from vref with rf_bias "
+          f"(limit {limit * 1e3:g} mW, {'applied' if judged else 'not applied'} at process {process}); "
+          f"{int((power > limit).sum())} of {CODES * CODES} pairs exceed it")
     return states, frequencies, s
 
 
