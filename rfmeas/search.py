@@ -34,7 +34,7 @@ EDGE_WEIGHT = 0.5
 SLOPE_CAP_DEG_PER_V = 1000.0
 
 # The power row is judged at typical, so only a search at the typical process drops pairs over it.
-POWER_PROCESS = "tt"
+POWER_PROCESS = "mos_tt"
 
 
 def power_limit_watts():
