@@ -10,6 +10,8 @@ BAND ?=
 CORNER ?= typ
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 KIT := $(PDK_ROOT)/ihp-sg13g2
+SIGNOFF := signoff
+EXTRACTED := build/extracted/load_pair.spice
 
 export PDK := ihp-sg13g2
 
@@ -66,12 +68,12 @@ build/tables/typ_n260.spice: $(NETLISTS) build/venv/.done spice/*.spice rfmeas/*
 	$(PYTHON) benches/state_table.py --corner typ --out build/tables
 
 # 16 Touchstone files per band at one corner, both bands unless BAND names one
-sparams: $(NETLISTS) build/venv/.done | kit
+sparams: $(NETLISTS) $(EXTRACTED) build/venv/.done | kit
 	$(PYTHON) benches/sparams.py --corner $(CORNER) $(if $(BAND),--band $(BAND)) --out build/sparams
 	@echo "Touchstone files in $(foreach band,$(or $(BAND),n261 n260),build/sparams/$(CORNER)/$(band)/)"
 
 # whole channel in transient
-beam: $(NETLISTS) build/venv/.done build/logic/beam_state.vvp | kit
+beam: $(NETLISTS) $(EXTRACTED) build/venv/.done build/logic/beam_state.vvp | kit
 	$(PYTHON) benches/beam.py --corner $(CORNER) --out build/beam
 
 # block benches of the design review, results in build/blocks/
@@ -108,17 +110,25 @@ build/mag/load_pair.gds: mag/load_pair.tcl | kit
 
 layout: build/mag/load_pair.gds
 
-pex: build/mag/load_pair.gds $(NETLISTS) build/venv/.done | kit
+# extracted load pair, the netlist that the sign-off simulates
+# signoff extract may fail after writing part of the netlist, or leave an older one in place, so
+# the recipe removes it on every failure and checks that a netlist was written.
+$(EXTRACTED): build/mag/load_pair.gds build/netlist/load.spice build/netlist/rf_bias.spice spice/load_pair.spice \
+		signoff/load_pair.toml | kit
+	rm -f $@
+	$(SIGNOFF) extract signoff/load_pair.toml load_pair \
+		|| { echo "make: signoff extract of load_pair failed" >&2; rm -f $@; exit 1; }
+	test -s $@ || { echo "make: signoff extract wrote no $@" >&2; rm -f $@; exit 1; }
+
+pex: $(NETLISTS) $(EXTRACTED) build/venv/.done | kit
 	$(PYTHON) benches/pex.py
 
 # largest DAC step without a carrier, on the extracted load pair
-control_step: build/mag/load_pair.gds $(NETLISTS) build/venv/.done | kit
-	signoff extract signoff/load_pair.toml load_pair
+control_step: $(NETLISTS) $(EXTRACTED) build/venv/.done | kit
 	$(PYTHON) benches/control_step.py --corner $(CORNER)
 
 # state table searched on the model, as a readable table and the register's load file
-lut: build/mag/load_pair.gds $(NETLISTS) build/venv/.done | kit
-	signoff extract signoff/load_pair.toml load_pair
+lut: $(NETLISTS) $(EXTRACTED) build/venv/.done | kit
 	$(PYTHON) benches/lut.py --corner $(CORNER) $(if $(BAND),--band $(BAND)) --out build/lut
 
 # datasheet from the sign-off run, which is made first when there is none

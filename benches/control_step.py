@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from rfmeas import runner  # noqa: E402
-from rfmeas.channel import corner, extracted_cells, standalone_inputs  # noqa: E402
+from rfmeas.channel import corner, standalone_inputs  # noqa: E402
 
 CELL_LIBRARY = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -96,15 +96,14 @@ def main():
     arguments = parser.parse_args()
 
     entry = corner(arguments.corner)
-    _, schematic_cells, folder = standalone_inputs(arguments.corner, Path(arguments.out) / arguments.corner)
+    view = "schematic" if arguments.schematic else "extracted"
+    _, cells, folder = standalone_inputs(arguments.corner, Path(arguments.out) / arguments.corner, view)
     header = (folder / "header.spice").resolve()
 
-    # the extracted pair first, so the top level's own load_pair is ignored
+    # the extraction is flat below the pair, so its gate nodes are single names
     if arguments.schematic:
-        cells = schematic_cells.resolve()
         gate_a, gate_b = "xpair.xload_a.n2", "xpair.xload_b.n2"
     else:
-        cells = extracted_cells(folder)
         gate_a, gate_b = "xpair.xload_a_n2", "xpair.xload_b_n2"
 
     data_file = "step.txt"
@@ -132,7 +131,7 @@ def main():
         "vrf": vrf,
     }
 
-    print(f"control_step: corner {arguments.corner}, {'schematic' if arguments.schematic else 'extracted'} load pair, "
+    print(f"control_step: corner {arguments.corner}, {view} load pair, "
           f"codes {arguments.codes[0]}/{arguments.codes[1]} to {arguments.codes[2]}/{arguments.codes[3]}")
     worst = 0.0
     for label, strobe in (("up", STEP_AT), ("down", STEP_AT + HOLD)):

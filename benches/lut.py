@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rfmeas.channel import extracted_cells, standalone_inputs  # noqa: E402
+from rfmeas.channel import standalone_inputs  # noqa: E402
 from rfmeas.lut import make_lut  # noqa: E402
 
 
@@ -19,10 +19,8 @@ def main():
     parser.add_argument("--out", default="build/lut")
     options = parser.parse_args()
 
-    header_text, cells, folder = standalone_inputs(options.corner, Path(options.out) / options.corner)
     view = "schematic" if options.schematic else "extracted"
-    if not options.schematic:
-        cells = extracted_cells(folder)
+    header_text, cells, folder = standalone_inputs(options.corner, Path(options.out) / options.corner, view)
     make_lut(header_text, cells, folder, f"Rigduo state table, corner {options.corner}, {view} load pair, "
              "searched on the model at 1.2 V and 27 C; written by benches/lut.py")
     table = (folder / "table.txt").read_text().splitlines()

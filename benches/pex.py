@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The n260 states at 39 GHz on the extracted load pair against its schematic, typical corner."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import sparams  # noqa: E402
 from rfmeas import phase_error_at, transmission_phase  # noqa: E402
-from rfmeas.channel import BAND_BIT, EXTRACTED, ROOT, STATES, extracted_cells, standalone_inputs  # noqa: E402
+from rfmeas.channel import BAND_BIT, ROOT, STATES, extracted_cells, standalone_inputs  # noqa: E402
 from rfmeas.figures import grid_index, insertion_loss  # noqa: E402
 from rfmeas.search import search_table  # noqa: E402
 
@@ -17,13 +16,7 @@ CARRIER = 39e9
 
 
 def main():
-    done = subprocess.run(["signoff", "extract", "signoff/load_pair.toml", "load_pair"], cwd=ROOT,
-                          capture_output=True, text=True)
-    print(done.stdout + done.stderr, end="")
-    if done.returncode != 0 or not EXTRACTED.is_file():
-        raise SystemExit("pex: the extraction of load_pair failed")
-
-    header_text, cells, folder = standalone_inputs("typ", ROOT / "build" / "pex")
+    header_text, cells, folder = standalone_inputs("typ", ROOT / "build" / "pex", "schematic")
     table = search_table(header_text, cells, folder / "search", bands=["n260"])
     entries = table[BAND_BIT["n260"] * STATES:(BAND_BIT["n260"] + 1) * STATES]
     header = folder / "corner_header.spice"

@@ -18,7 +18,9 @@ def main():
     options = parser.parse_args()
 
     out = Path(options.out)
-    header_text, cells, folder = standalone_inputs(options.corner, out / f"{options.corner}_run")
+
+    # the hand-run compression deck that reads these tables includes the sheets
+    header_text, cells, folder = standalone_inputs(options.corner, out / f"{options.corner}_run", "schematic")
     table = search_table(header_text, cells, folder / "search")
     write_table(table, out / f"{options.corner}.txt")
     for band, first in (("n261", 0), ("n260", STATES)):

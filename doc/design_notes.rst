@@ -557,6 +557,11 @@ Known gaps of the benches
 
 The AC benches (sparams, mismatch and the table search) drive the DAC code inputs and the band
 input from DC sources at 1.2 V at every corner, where the channel's standard-cell buffers would
-give vdd. The beam bench drives them through the buffers. The stand-alone ``make sparams`` runs
-the schematic, which carries no wiring on the pi nodes, while the sign-off runs the extracted
-load pair.
+give vdd. The beam bench drives them through the buffers.
+
+The stand-alone ``make sparams``, ``make lut``, ``make beam`` and ``make control_step`` run the
+extracted load pair that the sign-off simulates, with its parallel fingers merged in the same
+way. Their cells file also carries the load and rf_bias sheets, which no instance uses. Only two runs still
+use the load pair's schematic, which carries no wiring on the pi nodes. These are ``make tables``,
+whose table feeds the hand-run compression deck that includes the sheets, and the schematic half
+of ``make pex``. The lut and control step benches take ``--schematic`` to ask for it by name.

@@ -14,7 +14,12 @@ TOP = ROOT / "spice" / "rigduo.spice"
 # A schematic cells file leaves load_pair to the top level's own file. After an extracted pair,
 # ngspice ignores this second definition.
 LOAD_PAIR = ROOT / "spice" / "load_pair.spice"
+NETLISTS = ROOT / "build" / "netlist"
 EXTRACTED = ROOT / "build" / "extracted" / "load_pair.spice"
+
+# the Makefile's prerequisites of the extraction, checked again for runs outside make
+EXTRACTION_SOURCES = (ROOT / "build" / "mag" / "load_pair.gds", NETLISTS / "load.spice", NETLISTS / "rf_bias.spice",
+                      LOAD_PAIR, ROOT / "signoff" / "load_pair.toml")
 LIMITS = ROOT / "signoff" / "rigduo.limits.toml"
 LEAVES = ("coupler", "load", "rf_bias", "dac5", "band_driver")
 STATES = 16
@@ -119,18 +124,28 @@ def corner_header(entry):
     return "\n".join(lines) + "\n"
 
 
-def standalone_inputs(corner_name, folder):
-    """Header file, cells file and folder for a run outside the sign-off command."""
+def standalone_inputs(corner_name, folder, view="extracted"):
+    """Header text, cells file and folder for a run outside the sign-off command. The cells hold the
+    extracted load pair as the sign-off simulates it, or with view "schematic" the load pair's sheets."""
+    if view not in ("extracted", "schematic"):
+        raise ValueError(f"unknown load pair view {view!r}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f"* {corner_name}\n" + corner_header(corner(corner_name)))
-    cells = folder / "cells.spice"
-    netlists = [ROOT / "build" / "netlist" / f"{leaf}.spice" for leaf in LEAVES]
+    netlists = [NETLISTS / f"{leaf}.spice" for leaf in LEAVES]
     missing = [str(path) for path in netlists if not path.exists()]
     if missing:
         raise SystemExit(f"netlists missing (run make netlists): {', '.join(missing)}")
-    cells.write_text("".join(path.read_text() for path in netlists))
+    if view == "extracted":
+        cells = extracted_cells(folder)
+        print(f"netlist: extracted load_pair from {EXTRACTED}, parallel fingers merged as in the sign-off, "
+              f"in {cells}")
+    else:
+        cells = folder / "cells.spice"
+        cells.write_text("".join(path.read_text() for path in netlists))
+        cells = cells.resolve()
+        print(f"netlist: schematic load_pair from {LOAD_PAIR} and the leaf netlists, in {cells}")
     init = folder / ".spiceinit"
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     init.write_text(kit.read_text() + "\nset num_threads=1\n")
@@ -140,11 +155,17 @@ def standalone_inputs(corner_name, folder):
 
 
 def extracted_cells(folder):
-    """A cells file in folder with the extracted load pair, its parallel fingers merged, ahead of
-    every leaf schematic, so the top level's own load_pair is ignored."""
+    """A cells file in folder with the extracted load pair ahead of every leaf schematic, so the top
+    level's own load_pair is ignored. Parallel fingers are merged over the whole file, as
+    signoff_inputs merges the sign-off's netlist."""
     if not EXTRACTED.is_file():
-        raise SystemExit(f"missing {EXTRACTED}: run signoff extract signoff/load_pair.toml load_pair first")
+        raise SystemExit(f"missing {EXTRACTED}, the extracted load pair that the sign-off simulates: "
+                         f"run make {EXTRACTED.relative_to(ROOT)} (the schematic is not used in its place)")
+    built = EXTRACTED.stat().st_mtime
+    newer = [str(path) for path in EXTRACTION_SOURCES if path.is_file() and path.stat().st_mtime > built]
+    if newer:
+        raise SystemExit(f"{EXTRACTED} is older than {', '.join(newer)}: run make {EXTRACTED.relative_to(ROOT)}")
     cells = Path(folder) / "cells_extracted.spice"
-    cells.write_text(merge_copies(EXTRACTED.read_text()) + "".join(
-        (ROOT / "build" / "netlist" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+    cells.write_text(merge_copies(EXTRACTED.read_text() + "".join(
+        (NETLISTS / f"{leaf}.spice").read_text() for leaf in LEAVES)))
     return cells.resolve()

@@ -102,7 +102,7 @@ make datasheet                      # doc/datasheet.rst and its plots from the s
 make test                           # the measurement code's tests
 ```
 
-`make sparams` builds the Python environment and the leaf netlists first, and runs both bands unless BAND names one. CORNER takes a corner of the locked limits (typ, ss_cold, ss_hot, ff_cold, ff_hot) or a process alone (tt, ss, ff) at 1.2 V and 27 C. The state table is searched on the model at 1.2 V and 27 C with the corner's process, res and cap, then held at the corner on the transistors. It prints its conditions and writes the table of each band to its own file. `make layout` draws the load pair (build/mag/load_pair.gds), and `make pex` extracts it in Magic and runs the 39 GHz states on it. `make control_step CORNER=ss_hot` runs the largest DAC step without a carrier on the extraction and prints how far va, vb and the varactor gates are from their final values 100 ns after it. `make beam` runs the whole channel in transient with the register in Icarus, and `make blocks` runs the block benches of the design review, the unit-cell bench of the RF varactor among them. `make lut` searches the table of a corner on the model, with the extracted load pair, and writes build/lut/CORNER/table.txt (every entry with its codes and the model's phase, gain and phase error at the band centre), load.txt (the 32 frames of the register, one a line) and the model's parameter file. `make flow` runs beam_state through the stock OpenROAD flow into build/flow and prints the route violations, the setup and hold slack at the slow and fast corners with a 5% derate, and the register's idle leakage. `make datasheet` builds doc/datasheet.rst and its plots from the last sign-off run, and runs the sign-off first when there is none. CI runs `.ci/run`, which builds everything, runs `make test`, `signoff run signoff/load_pair.toml` and `signoff run signoff/rigduo.toml`.
+`make sparams` builds the Python environment, the leaf netlists, the layout and its extraction first, and runs both bands unless BAND names one. Like the sign-off, `make sparams`, `make lut`, `make beam` and `make control_step` simulate the extracted load pair (build/extracted/load_pair.spice) with its parallel fingers merged, and each prints the netlist it ran before its first result. Make runs `signoff extract` again whenever the drawing, the load and rf_bias netlists, spice/load_pair.spice or signoff/load_pair.toml is newer than the extraction, and a failed extraction leaves no netlist behind. A bench run by hand stops with the reason when the extraction is missing or out of date, and never falls back to the schematic. CORNER takes a corner of the locked limits (typ, ss_cold, ss_hot, ff_cold, ff_hot) or a process alone (tt, ss, ff) at 1.2 V and 27 C. The state table is searched on the model at 1.2 V and 27 C with the corner's process, res and cap, then held at the corner on the transistors. It prints its conditions and writes the table of each band to its own file. `make layout` draws the load pair (build/mag/load_pair.gds), and `make pex` runs the 39 GHz states on its extraction and on its schematic and prints the difference. `make control_step CORNER=ss_hot` runs the largest DAC step without a carrier on the extraction and prints how far va, vb and the varactor gates are from their final values 100 ns after it. `make beam` runs the whole channel in transient with the register in Icarus, and `make blocks` runs the block benches of the design review, the unit-cell bench of the RF varactor among them. `make lut` searches the table of a corner on the model, with the extracted load pair, and writes build/lut/CORNER/table.txt (every entry with its codes and the model's phase, gain and phase error at the band centre), load.txt (the 32 frames of the register, one a line) and the model's parameter file. `make flow` runs beam_state through the stock OpenROAD flow into build/flow and prints the route violations, the setup and hold slack at the slow and fast corners with a 5% derate, and the register's idle leakage. `make datasheet` builds doc/datasheet.rst and its plots from the last sign-off run, and runs the sign-off first when there is none. CI runs `.ci/run`, which builds everything, runs `make test`, `signoff run signoff/load_pair.toml` and `signoff run signoff/rigduo.toml`.
 
 ## Repository
 
