@@ -30,8 +30,10 @@ CANDIDATES = 40
 # trade the judged centre for the edges.
 EDGE_WEIGHT = 0.5
 
-# Steeper pairs turn DAC offsets, bias drift and the settling tail into phase error.
-SLOPE_CAP_DEG_PER_V = 1000.0
+# Steeper pairs turn DAC offsets, bias drift and the settling tail into phase error. The span
+# DAC's output sigma of 0.35 mV and its 16.5 ns tail at ss_hot leave room for 1200 deg/V, where
+# 1000 deg/V left no pair between some states of n261.
+SLOPE_CAP_DEG_PER_V = 1200.0
 
 # The power row is judged at typical, so only a search at the typical process drops pairs over it.
 POWER_PROCESS = "mos_tt"
