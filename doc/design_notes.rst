@@ -127,6 +127,15 @@ records for the phase and loss rows that stay open.
        14.8 / 14.2 (extracted)
      - typ 4.0 / 4.4, ss_cold 6.8 / 4.6, ss_hot 4.6 / 4.4, ff_cold 7.9 / 4.7, ff_hot 5.9 / 5.4
        (extracted)
+   * - 6
+     - Attempt 5 with dac5 as an R-2R ladder whose span network puts its codes on 0.40 to
+       0.98 V, and the search's slope cap at 1200 deg/V
+     - typ 2.4 / 2.9, ss_cold 11.8 / 11.8, ss_hot 7.1 / 4.7, ff_cold 10.6 / 8.9, ff_hot
+       5.6 / 3.0 (extracted)
+     - typ 14.8 / 14.2, ss_cold 14.6 / 13.9, ss_hot 15.2 / 14.9, ff_cold 15.1 / 13.4, ff_hot
+       15.8 / 14.9 (extracted)
+     - typ 3.5 / 4.9, ss_cold 4.4 / 6.4, ss_hot 5.1 / 4.8, ff_cold 9.6 / 5.5, ff_hot 6.6 / 5.4
+       (extracted)
 
 Attempt 1 ran as ``signoff sim signoff/rigduo.toml sparams --corner typ`` and as the stand-alone
 sparams bench at ss_hot and ff_cold, on the schematic of the working state before commit 815c45d.
@@ -163,6 +172,12 @@ no relief: at 600 deg/V the model's error rose to 15 to 26 degrees at every corn
 Attempt 5 comes from the CI run of commit 08739b8. It changes no load, so it is a record for the
 phase rows and not for the loss rows. The section on the real-number model compares its tables
 with a transistor-level search of the same circuit.
+
+Attempt 6 comes from ``make sparams CORNER=...`` at each of the five corners on commit eb70169,
+on the extracted load pair (the same netlist as the sign-off). It changes no load either. Every
+phase row is met at every corner, with the typical rows at 2.4 and 2.9 degrees, while the
+band-wide rows still miss (15.3 to 22.4 degrees in n261, 18.1 to 21.8 in n260). The section on
+the control DAC's span gives the change.
 
 Loss stays 2 to 9 dB above the 11 dB row in every attempt. The review's probes expected about
 17 dB at 28 GHz, and lossless varactors lifted their worst state only to a reflection magnitude of 0.26 to 0.46. A
@@ -311,7 +326,7 @@ no part, because the DAC drivers run from vref.
 
 A smaller ladder R was not an option. The ladders draw most of dc_power (0.36 of the 0.42 mW at
 codes 19/31 at typical, by the ladder formula), so an R-2R ladder with R = 2 kOhm would have taken
-the worst entry's 0.505 mW well past 0.6 mW. dac5 is now a binary-weighted resistor DAC with a 2 kOhm output at every code. Leg k is 64 kOhm / 2^k,
+the worst entry's 0.505 mW well past 0.6 mW. dac5 then became a binary-weighted resistor DAC with a 2 kOhm output at every code (it has since become an R-2R ladder with a span network, see Control DAC span). Leg k is 64 kOhm / 2^k,
 and a 64 kOhm termination leg to vss keeps the output at vref code / 32. Such a DAC draws
 v (vref - v) / Rout from vref, at most 0.18 mW at code 16, where the R-2R ladder of 4 kOhm drew
 0.24 mW. The drivers are scaled with their legs, so Ron is 1.1% of every leg, and the termination
@@ -394,6 +409,116 @@ The deck's va and vb residuals before the change agree with the beam bench's tai
 (8.5 and 7.3 mV against 8.3 and 7.0 mV). Under the kit's mismatch the DAC output sigma at code 16 is
 0.41 mV, against 0.54 mV for the R-2R ladder (200 seeds each, DAC alone at typical, hand runs on
 the two commits). The mismatch rows have not been run on this change.
+
+Control DAC span
+----------------
+
+The binary DAC put its 32 codes over the whole 0 to 1.2 V rail, while the varactors' C-V step
+covers only about a third of it (codes 14.6 to 24.3 at ss). Near mid-step one LSB moved a state by
+22 to 31 degrees, as far as the states are apart, so the table held two states on one code pair
+(states 3 and 4, and 5 and 6, of n261 at ss) and no search rule could mend that. The phase misses
+of attempt 5 (20.9 degrees at 28 GHz at ss_cold, 5.76 at 39 GHz at typical) came from this and not
+from temperature alone.
+
+dac5 is now an R-2R ladder of rppd, as the specification names it, with an rppd span network at
+its output: 1.5R to vref and 3R to vss. The ladder gives vref code / 32 behind R, so the output is
+vref (1/3 + code / 64), 0.400 to 0.981 V at 1.2 V, behind R / 2. The 32 codes then cover the step
+at every process with a few codes of plateau at each end, and the LSB is 18.75 mV. Every resistor
+is a 5.5 kOhm unit (2 um x 42.17 um), 1.5R being one unit in series with two in parallel, so the
+ratios hold at every corner. The five drivers are alike (Ron about 90 ohm, 0.8% of a 2R leg) and the
+termination leg has the same NMOS in series, held on from vref.
+
+R sets both budgets that the span network loads. At R = 5.5 kOhm one DAC draws at most 0.246 mW
+from vref (code 11) at typical, and the worst pair with rf_bias stays under 0.55 mW. The slow mode
+of va against vb (Control settling) sees R / 2 = 2.75 kOhm. The control step deck on the extracted
+load pair at ss_hot, with the largest swing the DAC can make (codes 0/31 to 31/0 and back), gives
+a tail of 16.3 to 16.7 ns on va, vb and the four gate nodes, 1.2 mV left on va and 1.5 mV on the
+gates 100 ns after the strobe, and 0.05 mV on vrf (benches/control_step.py --corner ss_hot --codes
+0 31 31 0, working state of commit f4c2c59). Its phase bound at 1000 deg/V is 3.0 degrees, against
+the beam bench's measured settling of the table's own largest step (see below).
+
+The dac5 check (benches/dac5_check.py in ``make blocks``, run on commit eb70169) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 / 31 (V)
+     - Worst INL / DNL (LSB)
+     - Rout (kOhm)
+     - Worst vref power (mW)
+     - 1/4 LSB settling into 2.1 pF (ns)
+   * - typ
+     - 0.4010 / 0.9806
+     - 0.065 / 0.075
+     - 2.75
+     - 0.246
+     - 29.5
+   * - ss_cold
+     - 0.4009 / 0.9806
+     - 0.056 / 0.069
+     - 3.00
+     - 0.226
+     - 32.2
+   * - ss_hot
+     - 0.4011 / 0.9805
+     - 0.068 / 0.081
+     - 3.06
+     - 0.222
+     - 32.8
+   * - ff_cold
+     - 0.4010 / 0.9807
+     - 0.068 / 0.071
+     - 2.45
+     - 0.276
+     - 26.3
+   * - ff_hot
+     - 0.4012 / 0.9806
+     - 0.085 / 0.084
+     - 2.50
+     - 0.271
+     - 26.9
+   * - ss, -40 C, 1.08 V, bcs
+     - 0.4011 / 0.9804
+     - 0.068 / 0.084
+     - 2.46
+     - 0.276
+     - 26.4
+   * - ff, 85 C, 1.08 V, wcs
+     - 0.4010 / 0.9807
+     - 0.069 / 0.069
+     - 3.06
+     - 0.222
+     - 32.7
+   * - ff, 27 C, wcs
+     - 0.4009 / 0.9808
+     - 0.062 / 0.063
+     - 3.02
+     - 0.224
+     - 32.4
+   * - ss, 27 C, bcs
+     - 0.4012 / 0.9803
+     - 0.074 / 0.091
+     - 2.48
+     - 0.273
+     - 26.7
+
+INL is taken against vref (1/3 + code / 64) with no endpoint fit. Under the kit's mismatch the
+output sigma is 0.33 mV at code 16 and 0.35 mV at code 11 (60 seeds, DAC alone at typical, hand
+runs on commit eb70169), against 0.41 mV for the binary DAC and the 0.8 mV budgeted.
+
+The search's slope cap is in degrees per volt, and its slopes are now taken from the DAC levels
+that the model's block run measures rather than from a fixed 37.5 mV step. At 1000 deg/V the
+n261 table at typical still held states 3 and 4 on one pair and 5 and 6 on another (0/13 and 0/9),
+because the pairs between them were steeper, and gave 8.99 degrees at 28 GHz (``signoff sim
+signoff/rigduo.toml sparams --corner typ`` on commit f4c2c59). The cap is now 1200 deg/V. The DAC's
+sigma has fallen to less than half its budget, which keeps the mismatch sum at about 1.5 degrees
+true sigma, and the settling bound above scales to 3.6 degrees for the worst swing the DAC can
+make. With it the model's n261 table at typical reaches 2.33 degrees at 28 GHz. The foot rule
+is unchanged in its shares (2% and 10% of the step), and on the finer LSB it drops codes 5 to 7
+at typical and 5 to 8 on slow devices. The search also drops, at the typical process, every pair
+whose DC power from vref with rf_bias exceeds the dc_power row (none does at R = 5.5 kOhm), and
+prints the worst chosen pair's power at every corner.
 
 State table search
 ------------------

@@ -2,7 +2,7 @@
 
 Rigduo is a dual-band reflection-type phase shifter (RTPS) on IHP SG13G2 for one beamforming channel of a 5G NR FR2 array. It gives 16 phase states over 360 degrees in n261 (27.5 to 28.35 GHz) and in n260 (37 to 40 GHz), chosen by a band bit and two 5-bit DAC codes that a serially loaded beam-state register applies on a strobe. A lumped transformer quadrature hybrid centred near 39.1 GHz splits the input into two identical reflective loads. Each load is a pi network of MOS varactor banks around a switched-inductor transformer, whose secondary an NMOS switch shorts for n260. The design follows the dual-band RTPS of Jeong, Kang, Oh and Lee, "Frequency Reconfigurable Dual-Band Reflection-Type Phase Shifter with 360° Phase Shift Range for 5G NR FR2 Applications" (Sections II and III).
 
-Every varactor and the band switch are the kit's RF NMOS (sg13_lv_rf_nmos, rfmode=1), whose NQS, gate resistance and substrate network set the loads' loss at 28 and 39 GHz. The varactor gates sit on the pi nodes, which take the DAC voltages through 2 kOhm feeds behind series DC blocks, and their channels sit on vrf, the bypassed output of the replica bias. The load pair (both loads, their switches and rf_bias) is drawn in Magic and checked for DRC and LVS, and the sign-off simulates its extraction. The coupler, DACs and band driver are simulated from their schematics. The state table is searched on a real-number SystemVerilog model (model/rtps_model.sv) whose parameters come from block runs of the same sheets and extraction at each corner, and the sparams bench holds the model to the transistors.
+Every varactor and the band switch are the kit's RF NMOS (sg13_lv_rf_nmos, rfmode=1), whose NQS, gate resistance and substrate network set the loads' loss at 28 and 39 GHz. The varactor gates sit on the pi nodes, which take the DAC voltages through 2 kOhm feeds behind series DC blocks, and their channels sit on vrf, the bypassed output of the replica bias. Each DAC is an R-2R ladder of rppd whose output network (1.5R to vref, 3R to vss) scales and offsets it to vref (1/3 + code/64), so its 32 codes span 0.40 to 0.98 V, the varactors' C-V step at every process, in steps of 18.75 mV. The load pair (both loads, their switches and rf_bias) is drawn in Magic and checked for DRC and LVS, and the sign-off simulates its extraction. The coupler, DACs and band driver are simulated from their schematics. The state table is searched on a real-number SystemVerilog model (model/rtps_model.sv) whose parameters come from block runs of the same sheets and extraction at each corner, and the sparams bench holds the model to the transistors.
 
 ## Block diagram
 
@@ -102,7 +102,7 @@ make datasheet                      # doc/datasheet.rst and its plots from the s
 make test                           # the measurement code's tests
 ```
 
-`make sparams` builds the Python environment, the leaf netlists, the layout and its extraction first, and runs both bands unless BAND names one. Like the sign-off, `make sparams`, `make lut`, `make beam` and `make control_step` simulate the extracted load pair (build/extracted/load_pair.spice) with its parallel fingers merged, and each prints the netlist it ran before its first result. Make runs `signoff extract` again whenever the drawing, the load and rf_bias netlists, spice/load_pair.spice or signoff/load_pair.toml is newer than the extraction, and a failed extraction leaves no netlist behind. A bench run by hand stops with the reason when the extraction is missing or out of date, and never falls back to the schematic. CORNER takes a corner of the locked limits (typ, ss_cold, ss_hot, ff_cold, ff_hot) or a process alone (tt, ss, ff) at 1.2 V and 27 C. The state table is searched on the model at 1.2 V and 27 C with the corner's process, res and cap, then held at the corner on the transistors. It prints its conditions and writes the table of each band to its own file. `make layout` draws the load pair (build/mag/load_pair.gds), and `make pex` runs the 39 GHz states on its extraction and on its schematic and prints the difference. `make control_step CORNER=ss_hot` runs the largest DAC step without a carrier on the extraction and prints how far va, vb and the varactor gates are from their final values 100 ns after it. `make beam` runs the whole channel in transient with the register in Icarus, and `make blocks` runs the block benches of the design review, the unit-cell bench of the RF varactor among them. `make lut` searches the table of a corner on the model, with the extracted load pair, and writes build/lut/CORNER/table.txt (every entry with its codes and the model's phase, gain and phase error at the band centre), load.txt (the 32 frames of the register, one a line) and the model's parameter file. `make flow` runs beam_state through the stock OpenROAD flow into build/flow and prints the route violations, the setup and hold slack at the slow and fast corners with a 5% derate, and the register's idle leakage. `make datasheet` builds doc/datasheet.rst and its plots from the last sign-off run, and runs the sign-off first when there is none. CI runs `.ci/run`, which builds everything, runs `make test`, `signoff run signoff/load_pair.toml` and `signoff run signoff/rigduo.toml`.
+`make sparams` builds the Python environment, the leaf netlists, the layout and its extraction first, and runs both bands unless BAND names one. Like the sign-off, `make sparams`, `make lut`, `make beam` and `make control_step` simulate the extracted load pair (build/extracted/load_pair.spice) with its parallel fingers merged, and each prints the netlist it ran before its first result. Make runs `signoff extract` again whenever the drawing, the load and rf_bias netlists, spice/load_pair.spice or signoff/load_pair.toml is newer than the extraction, and a failed extraction leaves no netlist behind. A bench run by hand stops with the reason when the extraction is missing or out of date, and never falls back to the schematic. CORNER takes a corner of the locked limits (typ, ss_cold, ss_hot, ff_cold, ff_hot) or a process alone (tt, ss, ff) at 1.2 V and 27 C. The state table is searched on the model at 1.2 V and 27 C with the corner's process, res and cap, then held at the corner on the transistors. It prints its conditions and writes the table of each band to its own file. `make layout` draws the load pair (build/mag/load_pair.gds), and `make pex` runs the 39 GHz states on its extraction and on its schematic and prints the difference. `make control_step CORNER=ss_hot` runs the largest DAC step without a carrier on the extraction and prints how far va, vb and the varactor gates are from their final values 100 ns after it. `make beam` runs the whole channel in transient with the register in Icarus, and `make blocks` runs the block benches of the design review, the unit-cell bench of the RF varactor among them, and the dac5 check, which prints the DAC's span, INL, output resistance, worst vref power and settling at the five corners and at the crossings of the ranges. `make lut` searches the table of a corner on the model, with the extracted load pair, and writes build/lut/CORNER/table.txt (every entry with its codes and the model's phase, gain and phase error at the band centre), load.txt (the 32 frames of the register, one a line) and the model's parameter file. `make flow` runs beam_state through the stock OpenROAD flow into build/flow and prints the route violations, the setup and hold slack at the slow and fast corners with a 5% derate, and the register's idle leakage. `make datasheet` builds doc/datasheet.rst and its plots from the last sign-off run, and runs the sign-off first when there is none. CI runs `.ci/run`, which builds everything, runs `make test`, `signoff run signoff/load_pair.toml` and `signoff run signoff/rigduo.toml`.
 
 ## Repository
 
