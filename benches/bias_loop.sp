@@ -13,9 +13,9 @@ Loop gain and start-up of the vrf follower inside the whole top, DACs at code 16
 .temp 27
 .option method=gear reltol=1e-4
 
-* Middlebrook injection at the sink's gate. bias_loop.py moves that gate onto x_loop in its copy
-* of rf_bias, names the sink Xsink and adds Vloop (plus side on x_loop) and Iloop (into x_loop),
-* both 0 at DC.
+* Middlebrook injection at the sink's gate. The benches move that gate onto x_loop in their copy
+* of rf_bias or of the extracted load_pair, name the sink Xsink and add Vloop (plus side on x_loop)
+* and Iloop (into x_loop), both 0 at DC. On the extraction the probes lose their xbias level.
 .param loop_voltage=1 loop_current=0
 
 * supplies; vref ramps from 0 to its level in 1 us for the start-up run
@@ -65,10 +65,11 @@ reset
 ac dec 20 1e3 1e11
 wrdata loop_current.txt i(v.xdut.xpair.xbias.vloop)
 
-* start-up with the loop closed
+* start-up with the loop closed, 8 us after the ramp
 alterparam loop_current=0
 reset
-tran 1n 4u 0 2n
+save v(xdut.vrf) v(vref)
+tran 1n 9u 0 2n
 wrdata startup.txt v(xdut.vrf) v(vref)
 .endc
 .end

@@ -6,6 +6,7 @@ C-V step of one varactor bank at 39 GHz over the 32 codes of its DAC
 .include ../build/netlist/load.spice
 .include ../build/netlist/rf_bias.spice
 .include ../build/netlist/dac5.spice
+.include ../spice/load_pair.spice
 .param vdd=1.2 vref=1.2
 .temp 27
 .option method=gear reltol=1e-4
@@ -28,14 +29,15 @@ Vb4 b4 0 {vdd}
 
 Xdac_a a0 a1 a2 a3 a4 va vref 0 dac5
 Xdac_b b0 b1 b2 b3 b4 vb vref 0 dac5
-Xbias vref vrf 0 rf_bias
-Xload n1 n1 n2 0 va vb sw vrf 0 load
+Xpair n1 n1 n2 0 m1 m1 m2 0 va vb sw vrf vref 0 load_pair
 
 * band switch off, with its secondary shorted to vss through the s port
 Vsw sw 0 0
 
-* Cin shorted and Cpi's outer plate held by 1 GOhm, so the probe sees the C1 bank with its feed alone
+* Cin shorted and Cpi's outer plate held by 1 GOhm, so the probe sees load a's C1 bank with its feed
+* alone; load b is terminated alike and only loads vrf
 Rp2 n2 0 1g
+Rp2b m2 0 1g
 
 * 1 A test current into n1, so v(n1) reads as the impedance
 Iprobe 0 n1 dc 0 ac 1
