@@ -16,12 +16,12 @@ set cbyp_size {36.8 36.8}
 set feed_size {1.0 7.4}
 
 # rf_bias, as in xschem/rf_bias.sch: resistors w l, transistors w l ng, caps w l
-set rtop_size {2.0 238.91}
-set rbot_size {2.0 268.5}
-set rmix_size {2.0 96.17}
-set rdiode_size {0.5 233.3}
+set rtop_size {2.0 149.5}
+set rbot_size {1.0 409.4}
+set rmix_size {2.0 38.53}
+set rdiode_size {0.5 466.6}
 set rbias_size {1.0 95}
-set diode_size {40 2 8}
+set diode_size {110 0.5 22}
 set rep_size {400 0.25 80}
 set sink_size {160 0.45 32}
 set src_size {20 0.45 10}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {rf_bias: vrf = vm - Vgs of a varactor replica} -460 -960 0 0 0.5 0.5 {}
 T {Mrep and Msink form a flipped voltage follower, and Msrc sources current when vrf is kicked low.} -460 -900 0 0 0.3 0.3 {}
-T {vm is about 0.43 V from a tap of vref mixed with a diode voltage, and vrf sits between 0.13 and 0.25 V.} -460 -870 0 0 0.3 0.3 {}
+T {vm is about 0.43 V from a tap of vref mixed with a diode voltage, and vrf sits between 0.15 and 0.23 V.} -460 -870 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -460 -200 0 0 {name=p1 lab=vref sim_pinnumber=1}
 C {devices/opin.sym} 1480 -260 0 0 {name=p2 lab=vrf sim_pinnumber=2}
 C {devices/iopin.sym} -460 -160 0 0 {name=p3 lab=vss sim_pinnumber=3}
@@ -14,20 +14,20 @@ C {devices/lab_pin.sym} 0 -740 0 0 {name=l1 lab=vref}
 N 0 -740 0 -720 {}
 C {sg13g2_pr/rppd.sym} 0 -690 0 0 {name=Rtop
 w=2u
-l=238.91u
-value=31k
+l=149.5u
+value=19.4k
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-T {31 kOhm from vref} -360 -700 0 0 0.25 0.25 {}
+T {19.4 kOhm from vref} -360 -700 0 0 0.25 0.25 {}
 N 0 -660 0 -560 {}
 C {devices/lab_wire.sym} 0 -560 0 0 {name=l2 lab=vm}
 C {sg13g2_pr/rppd.sym} 0 -500 0 0 {name=Rbot
-w=2u
-l=268.5u
-value=34.8k
+w=1u
+l=409.4u
+value=106k
 model=rppd
 body=vss
 spiceprefix=X
@@ -36,26 +36,27 @@ m=1}
 N 0 -560 0 -530 {}
 N 0 -470 0 -440 {}
 C {devices/lab_pin.sym} 0 -440 0 0 {name=l3 lab=vss}
-T {34.8 kOhm to vss, vm = 0.43 V} -360 -510 0 0 0.25 0.25 {}
+T {106 kOhm to vss, vm = 0.43 V;} -360 -510 0 0 0.25 0.25 {}
+T {1 um wide to keep it short} -360 -490 0 0 0.25 0.25 {}
 N 0 -560 -160 -560 {}
 C {sg13g2_pr/rppd.sym} -190 -560 1 0 {name=Rmix
 w=2u
-l=96.17u
-value=12.5k
+l=38.53u
+value=5k
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-T {12.5 kOhm from the diode} -330 -620 0 0 0.25 0.25 {}
-T {sets the slope of vm} -330 -600 0 0 0.25 0.25 {}
+T {5 kOhm from the diode} -330 -620 0 0 0.25 0.25 {}
+T {gives d 3/4 of vm's slope} -330 -600 0 0 0.25 0.25 {}
 N -220 -560 -300 -560 {}
 C {devices/lab_wire.sym} -300 -560 0 0 {name=l4 lab=d}
 N -300 -560 -300 -620 {}
 C {sg13g2_pr/rppd.sym} -300 -650 0 0 {name=Rdiode
 w=0.5u
-l=233.3u
-value=120k
+l=466.6u
+value=240k
 model=rppd
 body=vss
 spiceprefix=X
@@ -63,13 +64,13 @@ b=0
 m=1}
 N -300 -680 -300 -700 {}
 C {devices/lab_pin.sym} -300 -700 0 0 {name=l5 lab=vref}
-T {120 kOhm, 7 uA} -560 -700 0 0 0.25 0.25 {}
+T {240 kOhm, 4 uA} -560 -700 0 0 0.25 0.25 {}
 N -300 -560 -300 -440 {}
 N -300 -440 -340 -440 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 -400 0 1 {name=Mdiode
-l=2u
-w=40u
-ng=8
+l=0.5u
+w=110u
+ng=22
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -80,10 +81,11 @@ C {devices/lab_pin.sym} -340 -340 0 0 {name=l6 lab=vss}
 N -340 -400 -380 -400 {}
 C {devices/lab_pin.sym} -380 -400 0 0 {name=l7 lab=vss}
 T {diode in weak inversion: d falls} -620 -360 0 0 0.25 0.25 {}
-T {by 0.5 mV/K and vm by 0.3 mV/K,} -620 -340 0 0 0.25 0.25 {}
-T {which holds the foot of the varactor} -620 -320 0 0 0.25 0.25 {}
-T {step within 5 mV from -40 to 85 C;} -620 -300 0 0 0.25 0.25 {}
-T {eight 5 um fingers, as drawn} -620 -280 0 0 0.25 0.25 {}
+T {by 0.74 mV/K and vm by 0.57 mV/K,} -620 -340 0 0 0.25 0.25 {}
+T {so vrf rises 0.34 mV/K and holds the} -620 -320 0 0 0.25 0.25 {}
+T {midpoint of the varactor step;} -620 -300 0 0 0.25 0.25 {}
+T {short and wide for a low current} -620 -280 0 0 0.25 0.25 {}
+T {density, 22 fingers of 5 um as drawn} -620 -260 0 0 0.25 0.25 {}
 N 0 -560 200 -560 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -510 0 0 {name=Cvm
 model=cap_cmim
