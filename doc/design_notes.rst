@@ -209,7 +209,7 @@ Varactor bias
 
 rf_bias is a flipped voltage follower: the replica runs at a current fixed by Rbias from vref,
 a sink to vss takes the positive kick, and a small NMOS follower from vref sources the negative
-kick. vm is a tap of vref with a quarter of a weakly inverted diode's voltage mixed in.
+kick. vm is a tap of vref with three quarters of a weakly inverted diode's voltage mixed in.
 
 The first cut's sink ran in triode (Vds = vrf of 0.1 to 0.25 V against a Vdsat up to 0.33 V), so
 the loop's DC gain was 7 to 10 dB. No thin-oxide sink can stay saturated there while the replica
@@ -221,10 +221,93 @@ margin 52 to 65 degrees over the five corners, and the sink keeps 36 to 112 mV a
 and Cvm 6.5 pF, so a negative kick moves vm by no more than before.
 
 The C-V step of the RF varactor is shaped differently from the quasi-static one. Its 10% point
-holds within 4.7 mV from -40 to 85 C, so the bias tracks the threshold, but its top flattens with
-temperature at 39 GHz (the 90% point moves by -39 and +30 mV), which drags the midpoint by 17 to
-20 mV. The bias_tracking row, written for the midpoint, is therefore missed at every corner and
-listed as open. Retuning vm's slope to hold the midpoint would move the threshold region instead.
+held within 4.7 mV from -40 to 85 C, so the bias tracked the threshold, but its top flattens with
+temperature at 39 GHz (the 90% point moved by -39 and +30 mV), which dragged the midpoint by 17 to
+20 mV. The bias_tracking row, written for the midpoint, was therefore missed at every corner.
+
+The bias bench runs on the extracted load pair, as the RF benches do. There the sink is 32 fingers
+from vrf to vss on one gate net, and the bench moves every finger's gate onto the node behind the
+injection sources. It stops when it finds no such device or more than one gate net. The loop is
+measured at code 16 and at both ends of the largest step of the table that the sparams bench
+searches at that corner, and each row takes the worst of them. The codes hardly matter: the four
+states differ by 0.01 dB and 0.4 degrees at most, because the varactors reach vrf only through
+their capacitance. The start-up run lasts 8 us after the 1 us ramp of vref and counts from the
+ramp's end. If vrf has not stayed within 1 mV of its operating point for the last microsecond,
+the bench fails. On the drawn pair as it was, the midpoint still moved by 18.9 mV at typ and 19.0
+mV at ss_cold (``signoff sim signoff/rigduo.toml bias``, the bench of commit 911c5ad on the drawing
+of commit 975fb8e).
+
+The midpoint less vrf falls by 0.32 mV/K from -40 to 85 C, almost linearly, so vrf has to rise
+by that much instead of 0.58 mV/K. We took the slope from the tap rather than from the replica,
+which leaves the loop as it was. The diode is now 110 um x 0.5 um with 240 kOhm from vref, about
+a fifth of its former current density, so d falls by 0.74 mV/K. Rmix of 5 kOhm gives d three
+quarters of vm, and Rtop and Rbot (19.4 and 106 kOhm, Rbot 1 um wide) keep vm at 0.43 V at 27 C.
+vrf at typ moved by 0.4 mV. At 27 C on the ss and ff processes it moved by about +12 and -11 mV
+(hand runs of rf_bias alone), because the diode's larger share of vm carries its process shift
+too, so the tables searched at those corners are not the former ones. A longer diode was no help.
+At L = 2 um a diode of 200 um came close, but it widened the block from 124 um to 276 um, and at
+L = 10 um the midpoint moved more than before. A denser replica also flattens vrf. With Rbias at a
+quarter, hand runs of rf_bias alone put the midpoint's shift near 5 mV, but that costs about 0.1
+mW of dc_power and some of the sink's margin. The drawn block keeps its width, LVS and DRC
+are clean, and the load pair's balance row holds (``signoff run signoff/load_pair.toml``, commit
+3009f7d).
+
+.. list-table:: Bias rows on the extracted pair after the retrim (``signoff sim signoff/rigduo.toml bias --corner NAME``, commit 3009f7d)
+   :header-rows: 1
+
+   * - Corner
+     - Midpoint shift (mV)
+     - 10% point shift at -40 / 85 C (mV)
+     - Loop gain (dB)
+     - Phase margin (deg)
+     - Sink margin (mV)
+     - Start-up (us)
+   * - typ
+     - 1.27
+     - +18.7 / -18.9
+     - 22.17
+     - 55.1
+     - 78.8
+     - 0.063
+   * - ss_cold
+     - 1.43
+     - +19.1 / -16.1
+     - 22.79
+     - 50.3
+     - 65.4
+     - 0.080
+   * - ss_hot
+     - 1.43
+     - +19.1 / -16.1
+     - 20.64
+     - 59.8
+     - 66.1
+     - 0.087
+   * - ff_cold
+     - 1.82
+     - +17.4 / -21.9
+     - 23.99
+     - 50.0
+     - 88.6
+     - 0.044
+   * - ff_hot
+     - 1.82
+     - +17.4 / -21.9
+     - 21.54
+     - 59.6
+     - 87.0
+     - 0.048
+
+The midpoint now holds, and the 10% point moves by 16 to 22 mV instead. Which of the two the
+phase rows over temperature follow was not measured here: the sparams and beam benches were not
+rerun with this change. The sink's margin at ss_cold grew from 36 to 65 mV, because vrf at -40 C
+sits 29 mV higher. The C-V runs sweep -40, 27 and 85 C at each corner's process and supply, so
+the two ss corners and the two ff corners share their tracking figures. On the schematic the
+shift is larger, at most 4.2 mV (ff process at 85 C; C-V step bench of ``make blocks``, commit
+3009f7d).
+
+The bench takes 154 to 201 s of CPU per corner, of which the table search is 123 to 166 s and
+the seven ngspice runs the rest.
 
 Mismatch
 --------
