@@ -124,9 +124,11 @@ Second review
      - The 15 mV allowed for C-V step drift is worth 9 to 16 degrees, not 8, so the corner sum
        exceeds 15 degrees.
      - serious
-     - Typical carried as 4.5 degrees and temperature as 7.5. The tap of vm mixes in a diode
-       voltage, so the step holds within 3 mV from -40 to 85 C.
-     - bias_tracking (at most 6 mV) at every corner; C-V step bench in ``make blocks``
+     - Typical carried as 4.5 degrees and temperature as 7.5. The tap of vm mixes in three
+       quarters of a diode voltage, so the step's midpoint holds within 2 mV from -40 to 85 C
+       on the drawn pair.
+     - bias_tracking (at most 6 mV) at every corner on the extracted pair; C-V step bench in
+       ``make blocks``
 
 Review of the first cut
 -----------------------
