@@ -246,9 +246,10 @@ vrf at typ moved by 0.4 mV. At 27 C on the ss and ff processes it moved by about
 (hand runs of rf_bias alone), because the diode's larger share of vm carries its process shift
 too, so the tables searched at those corners are not the former ones. A longer diode was no help.
 At L = 2 um a diode of 200 um came close, but it widened the block from 124 um to 276 um, and at
-L = 10 um the midpoint moved more than before. A denser replica also flattens vrf. With Rbias at a
-quarter, hand runs of rf_bias alone put the midpoint's shift near 5 mV, but that costs about 0.1
-mW of dc_power and some of the sink's margin. The drawn block keeps its width, LVS and DRC
+L = 10 um the midpoint moved more than before. A denser replica also flattens vrf. A tenth of
+Rbias, on the former tap, took the midpoint's shift to 7.9 mV at typ, but its sink left saturation
+(the bias fault's run). A quarter of Rbias with a 2 um diode of 110 um came near 5 mV in hand runs
+of rf_bias alone, at about 0.1 mW more dc_power. The drawn block keeps its width, LVS and DRC
 are clean, and the load pair's balance row holds (``signoff run signoff/load_pair.toml``, commit
 3009f7d).
 
@@ -298,9 +299,56 @@ are clean, and the load pair's balance row holds (``signoff run signoff/load_pai
      - 87.0
      - 0.048
 
-The midpoint now holds, and the 10% point moves by 16 to 22 mV instead. Which of the two the
-phase rows over temperature follow was not measured here: the sparams and beam benches were not
-rerun with this change. The sink's margin at ss_cold grew from 36 to 65 mV, because vrf at -40 C
+The midpoint now holds, and the 10% point moves by 16 to 22 mV instead, so the foot codes that
+the search leaves out now differ with temperature (12 to 14 at typ, where they were 13 and 14).
+The sparams bench at the five corners shows what the phase rows follow. Against the CI run of
+commit 5796db6, which simulated the same circuit with the former tap, the worst phase_error_28g
+fell from 20.9 to 17.3 degrees (ss_cold) and the worst phase_error_39g from 12.2 to 8.5 degrees
+(now at ff_hot), while the typical centre rows moved by 0.03 degrees at most:
+
+.. list-table:: sparams rows before (CI run of commit 5796db6) and after the retrim (``signoff sim signoff/rigduo.toml sparams --corner NAME``, commit 5ae9331)
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - phase_error_28g (deg)
+     - 4.86 / 4.89
+     - 20.9 / 17.3
+     - 11.9 / 12.3
+     - 10.5 / 7.33
+     - 5.94 / 7.39
+   * - phase_error_39g (deg)
+     - 5.76 / 5.76
+     - 12.2 / 7.50
+     - 6.71 / 7.55
+     - 9.4 / 8.08
+     - 6.28 / 8.51
+   * - phase_error_band_n261 (deg)
+     - 14.2 / 14.5
+     - 28.4 / 20.2
+     - 18.2 / 18.9
+     - 18.8 / 16.2
+     - 19.7 / 15.9
+   * - phase_error_band_n260 (deg)
+     - 18.0 / 18.3
+     - 19.7 / 16.2
+     - 18.8 / 14.4
+     - 18.1 / 20.6
+     - 21.6 / 16.6
+   * - loss_spread_n261 (dB)
+     - 3.98 / 3.99
+     - 6.85 / 3.13
+     - 4.58 / 3.35
+     - 7.93 / 5.04
+     - 5.92 / 4.79
+
+At the hot corners the centre rows rose by 0.4 to 2.2 degrees, which we have not traced further.
+The mismatch, beam and compression benches were not rerun
+with this change. The sink's margin at ss_cold grew from 36 to 65 mV, because vrf at -40 C
 sits 29 mV higher. The C-V runs sweep -40, 27 and 85 C at each corner's process and supply, so
 the two ss corners and the two ff corners share their tracking figures. On the schematic the
 shift is larger, at most 4.2 mV (ff process at 85 C; C-V step bench of ``make blocks``, commit
