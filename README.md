@@ -72,8 +72,9 @@ Figures of the CI run of commit 5796db6 on a clean clone (.ci/run, 2026-12-21). 
 
 The mismatch rows give the worst of the 16 n260 states (sigma of 20 seeded samples at typ). model_agreement_39g holds the model to the transistors on the extracted load pair at every corner, both run from the same table. The logic, reset and flow rows run once, because no corner bears on them: the logic bench checks beam_state against the model in Icarus, and the flow bench runs the stock OpenROAD flow and times the routed register at the slow and fast corners with a 5% derate. Rows that are not met are listed with their reasons in signoff/pending. The loss rows, phase_error_28g at ss_cold, phase_error_39g_typ and the band-wide phase rows are not met on the RF device model, and the design notes give the recorded attempts and why.
 
-bias_tracking, bias_stability, bias_loop_gain and bias_sink_saturation are the project's own rows
-for the varactor bias, and the load pair's own configuration holds the balance of its two loads
+bias_tracking, bias_loop_gain and bias_sink_saturation are the project's own rows for the varactor
+bias, beside the locked bias_stability and bias_startup, and the bias bench runs on the extracted
+load pair like the RF benches. The load pair's own configuration holds the balance of its two loads
 (load_pair_phase_balance, at most 1 degree, extracted).
 
 The CI run of commit 5796db6 took 58 minutes on 8 cores (239 CPU minutes), over the 30 minutes aimed at: 36 minutes of benches and 20 minutes of planted faults, whose sparams runs cover every corner for the model's fault. The longest bench is beam, which runs two carrier transients of about 6 minutes each at every corner after its table search on the model. The datasheet (doc/datasheet.rst) was generated from the same run. The commits after it change `make pex` (merged extraction) and one comment of the control-step bench, which CI does not run, add the README table and the datasheet, name the top level's load_pair file once for the foot and block decks (the decks they write are byte-identical) and let the datasheet read the register's leakage through its own figure reader. The sign-off's own values file marks every row "schematic", while its run notes list only coupler, dac5 and band_driver as schematics for the benches that name load_pair, so the Source column above is taken from the configuration.
