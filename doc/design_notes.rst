@@ -228,7 +228,7 @@ Varactor bias
 
 rf_bias is a flipped voltage follower: the replica runs at a current fixed by Rbias from vref,
 a sink to vss takes the positive kick, and a small NMOS follower from vref sources the negative
-kick. vm is a tap of vref with a quarter of a weakly inverted diode's voltage mixed in.
+kick. vm is a tap of vref with three quarters of a weakly inverted diode's voltage mixed in.
 
 The first cut's sink ran in triode (Vds = vrf of 0.1 to 0.25 V against a Vdsat up to 0.33 V), so
 the loop's DC gain was 7 to 10 dB. No thin-oxide sink can stay saturated there while the replica
@@ -240,10 +240,141 @@ margin 52 to 65 degrees over the five corners, and the sink keeps 36 to 112 mV a
 and Cvm 6.5 pF, so a negative kick moves vm by no more than before.
 
 The C-V step of the RF varactor is shaped differently from the quasi-static one. Its 10% point
-holds within 4.7 mV from -40 to 85 C, so the bias tracks the threshold, but its top flattens with
-temperature at 39 GHz (the 90% point moves by -39 and +30 mV), which drags the midpoint by 17 to
-20 mV. The bias_tracking row, written for the midpoint, is therefore missed at every corner and
-listed as open. Retuning vm's slope to hold the midpoint would move the threshold region instead.
+held within 4.7 mV from -40 to 85 C, so the bias tracked the threshold, but its top flattens with
+temperature at 39 GHz (the 90% point moved by -39 and +30 mV), which dragged the midpoint by 17 to
+20 mV. The bias_tracking row, written for the midpoint, was therefore missed at every corner.
+
+The bias bench runs on the extracted load pair, as the RF benches do. There the sink is 32 fingers
+from vrf to vss on one gate net, and the bench moves every finger's gate onto the node behind the
+injection sources. It stops when it finds no such device or more than one gate net. The loop is
+measured at code 16 and at both ends of the largest step of the table that the sparams bench
+searches at that corner, and each row takes the worst of them. The codes hardly matter: the four
+states differ by 0.01 dB and 0.4 degrees at most, because the varactors reach vrf only through
+their capacitance. The start-up run lasts 8 us after the 1 us ramp of vref and counts from the
+ramp's end. If vrf has not stayed within 1 mV of its operating point for the last microsecond,
+the bench fails. On the drawn pair as it was, the midpoint still moved by 18.9 mV at typ and 19.0
+mV at ss_cold (``signoff sim signoff/rigduo.toml bias``, the bench of commit 911c5ad on the drawing
+of commit 975fb8e).
+
+The midpoint less vrf falls by 0.32 mV/K from -40 to 85 C, almost linearly, so vrf has to rise
+by that much instead of 0.58 mV/K. We took the slope from the tap rather than from the replica,
+which leaves the loop as it was. The diode is now 110 um x 0.5 um with 240 kOhm from vref, about
+a fifth of its former current density, so d falls by 0.74 mV/K. Rmix of 5 kOhm gives d three
+quarters of vm, and Rtop and Rbot (19.4 and 106 kOhm, Rbot 1 um wide) keep vm at 0.43 V at 27 C.
+vrf at typ moved by 0.4 mV. At 27 C on the ss and ff processes it moved by about +12 and -11 mV
+(hand runs of rf_bias alone), because the diode's larger share of vm carries its process shift
+too, so the tables searched at those corners are not the former ones. A longer diode was no help.
+At L = 2 um a diode of 200 um came close, but it widened the block from 124 um to 276 um, and at
+L = 10 um the midpoint moved more than before. A denser replica also flattens vrf. A tenth of
+Rbias, on the former tap, took the midpoint's shift to 7.9 mV at typ, but its sink left saturation
+(the bias fault's run). A quarter of Rbias with a 2 um diode of 110 um came near 5 mV in hand runs
+of rf_bias alone, at about 0.1 mW more dc_power. The drawn block keeps its width, LVS and DRC
+are clean, and the load pair's balance row holds (``signoff run signoff/load_pair.toml``, commit
+3009f7d).
+
+.. list-table:: Bias rows on the extracted pair after the retrim (``signoff sim signoff/rigduo.toml bias --corner NAME``, commit 3009f7d)
+   :header-rows: 1
+
+   * - Corner
+     - Midpoint shift (mV)
+     - 10% point shift at -40 / 85 C (mV)
+     - Loop gain (dB)
+     - Phase margin (deg)
+     - Sink margin (mV)
+     - Start-up (us)
+   * - typ
+     - 1.27
+     - +18.7 / -18.9
+     - 22.17
+     - 55.1
+     - 78.8
+     - 0.063
+   * - ss_cold
+     - 1.43
+     - +19.1 / -16.1
+     - 22.79
+     - 50.3
+     - 65.4
+     - 0.080
+   * - ss_hot
+     - 1.43
+     - +19.1 / -16.1
+     - 20.64
+     - 59.8
+     - 66.1
+     - 0.087
+   * - ff_cold
+     - 1.82
+     - +17.4 / -21.9
+     - 23.99
+     - 50.0
+     - 88.6
+     - 0.044
+   * - ff_hot
+     - 1.82
+     - +17.4 / -21.9
+     - 21.54
+     - 59.6
+     - 87.0
+     - 0.048
+
+The midpoint now holds, and the 10% point moves by 16 to 22 mV instead, so the foot codes that
+the search leaves out now differ with temperature (12 to 14 at typ, where they were 13 and 14).
+The sparams bench at the five corners shows what the phase rows follow. Against the CI run of
+commit 5796db6, which simulated the same circuit with the former tap, the worst phase_error_28g
+fell from 20.9 to 17.3 degrees (ss_cold) and the worst phase_error_39g from 12.2 to 8.5 degrees
+(now at ff_hot), while the typical centre rows moved by 0.03 degrees at most:
+
+.. list-table:: sparams rows before (CI run of commit 5796db6) and after the retrim (``signoff sim signoff/rigduo.toml sparams --corner NAME``, commit 5ae9331)
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - phase_error_28g (deg)
+     - 4.86 / 4.89
+     - 20.9 / 17.3
+     - 11.9 / 12.3
+     - 10.5 / 7.33
+     - 5.94 / 7.39
+   * - phase_error_39g (deg)
+     - 5.76 / 5.76
+     - 12.2 / 7.50
+     - 6.71 / 7.55
+     - 9.4 / 8.08
+     - 6.28 / 8.51
+   * - phase_error_band_n261 (deg)
+     - 14.2 / 14.5
+     - 28.4 / 20.2
+     - 18.2 / 18.9
+     - 18.8 / 16.2
+     - 19.7 / 15.9
+   * - phase_error_band_n260 (deg)
+     - 18.0 / 18.3
+     - 19.7 / 16.2
+     - 18.8 / 14.4
+     - 18.1 / 20.6
+     - 21.6 / 16.6
+   * - loss_spread_n261 (dB)
+     - 3.98 / 3.99
+     - 6.85 / 3.13
+     - 4.58 / 3.35
+     - 7.93 / 5.04
+     - 5.92 / 4.79
+
+At the hot corners the centre rows rose by 0.4 to 2.2 degrees, which we have not traced further.
+The mismatch, beam and compression benches were not rerun
+with this change. The sink's margin at ss_cold grew from 36 to 65 mV, because vrf at -40 C
+sits 29 mV higher. The C-V runs sweep -40, 27 and 85 C at each corner's process and supply, so
+the two ss corners and the two ff corners share their tracking figures. On the schematic the
+shift is larger, at most 4.2 mV (ff process at 85 C; C-V step bench of ``make blocks``, commit
+3009f7d).
+
+The bench takes 154 to 201 s of CPU per corner, of which the table search is 123 to 166 s and
+the seven ngspice runs the rest.
 
 Mismatch
 --------
