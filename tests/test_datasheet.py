@@ -59,7 +59,7 @@ def test_case_rows(run):
     assert row_of(text, "return_loss_n261") == [">= 6 dB", "extracted load_pair", "20", "", "18.5", "", "", "pass"]
     assert row_of(text, "mismatch_phase_worst_state")[2] == "1.5"
     assert row_of(text, "model_agreement_39g")[1] == "model and extracted load_pair"
-    assert row_of(text, "bias_tracking")[1:3] == ["schematic", "16"]
+    assert row_of(text, "bias_tracking")[1:3] == ["extracted load_pair", "16"]
 
 
 def test_case_open_rows(run):
