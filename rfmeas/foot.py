@@ -9,11 +9,14 @@ from .header import with_temperature
 from .runner import run_ngspice
 
 CODES = 32
-TEMPERATURES = (-40, 27, 85)
+# The search's own temperature and the hot end, where the foot widens with kT. With the tap
+# holding the step's midpoint, the cold foot sits one LSB higher, and leaving it out too cost
+# 2.4 degrees at 39 GHz at typical; the held table's cold error is the phase rows' to judge.
+TEMPERATURES = (27, 85)
 CARRIER = 39e9
 
 # A code sits on the foot when its bank has left the bottom plateau (2% of the step) but not
-# yet reached the 10% point, at any of the three temperatures. There the capacitance rides on
+# yet reached the 10% point, at either temperature. There the capacitance rides on
 # the weak-inversion charge, which moves with kT, so a held state drifts in phase and loss.
 PLATEAU_SHARE = 0.02
 FOOT_SHARE = 0.10
@@ -70,7 +73,7 @@ def foot_of_curve(curve):
 
 
 def foot_codes(header_path, cells_path, folder):
-    """DAC codes on the foot of the step at -40, 27 or 85 C with the header's process, res and
+    """DAC codes on the foot of the step at 27 or 85 C with the header's process, res and
     cap. Both banks share the unit cell, the DAC and vrf, so the C1 bank speaks for both."""
     folder = Path(folder)
     header_text = Path(header_path).read_text()
