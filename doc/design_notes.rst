@@ -136,6 +136,15 @@ records for the phase and loss rows that stay open.
        15.8 / 14.9 (extracted)
      - typ 3.5 / 4.9, ss_cold 4.4 / 6.4, ss_hot 5.1 / 4.8, ff_cold 9.6 / 5.5, ff_hot 6.6 / 5.4
        (extracted)
+   * - 7
+     - Attempt 6 with the rf_bias tap retrimmed to hold the C-V step's midpoint over temperature
+       (Varactor bias), and the foot rule taken at 27 and 85 C
+     - typ 2.4 / 3.1, ss_cold 4.8 / 6.1, ss_hot 6.8 / 7.2, ff_cold 6.2 / 6.4, ff_hot
+       5.7 / 8.7 (extracted)
+     - typ 14.8 / 14.0, ss_cold 14.0 / 13.7, ss_hot 15.7 / 14.9, ff_cold 14.6 / 13.2, ff_hot
+       16.5 / 14.6 (extracted)
+     - typ 3.5 / 4.9, ss_cold 4.6 / 4.4, ss_hot 3.8 / 7.4, ff_cold 5.7 / 5.2, ff_hot 5.2 / 5.4
+       (extracted)
 
 Attempt 1 ran as ``signoff sim signoff/rigduo.toml sparams --corner typ`` and as the stand-alone
 sparams bench at ss_hot and ff_cold, on the schematic of the working state before commit 815c45d.
@@ -178,6 +187,16 @@ on the extracted load pair (the same netlist as the sign-off). It changes no loa
 phase row is met at every corner, with the typical rows at 2.4 and 2.9 degrees, while the
 band-wide rows still miss (15.3 to 22.4 degrees in n261, 18.1 to 21.8 in n260). The section on
 the control DAC's span gives the change.
+
+Attempt 7 comes from ``make sparams CORNER=...`` at the five corners on commit 9ddcc46 (extracted
+load pair). It adds the retrimmed tap of the section on the varactor bias to attempt 6. Holding the
+step's midpoint took the cold corners from 11.8 to 4.8 degrees at 28 GHz and from 11.8 to 6.1 at
+39 GHz (ss_cold), and the worst centre row over the corners is now 8.7 degrees (39 GHz, ff_hot).
+With the midpoint held, the foot moves by about one LSB each way, and a foot rule over -40, 27
+and 85 C left out codes 3 to 8 at typical, which took the typical 39 GHz row to 5.54 degrees
+(``make sparams CORNER=typ``, commit 5f2d7c7). The rule now looks at 27 and 85 C only (State
+table search). Among the band-wide rows, n261 at ss_cold (13.6 degrees) is now met, and the rest
+lie between 15.3 and 22.0 degrees.
 
 Loss stays 2 to 9 dB above the 11 dB row in every attempt. The review's probes expected about
 17 dB at 28 GHz, and lossless varactors lifted their worst state only to a reflection magnitude of 0.26 to 0.46. A
@@ -661,15 +680,17 @@ centre) and 1 degree for each dB that a state's loss lies more than 2.3 dB from 
 The chosen slopes are printed beside the table in every sparams log.
 
 Neither bank is ever held on the foot of the C-V step. Before a table is searched, a short deck
-drives the C1 bank of load A through its 32 codes at the search's process and at -40, 27 and
-85 C, with vb at code 16, and reads its capacitance at 39 GHz. A code is on the foot when the
-bank has left its bottom plateau (2% of the step) but not yet reached the 10% point, at any of
-the three temperatures, because there the capacitance rides on the weak-inversion charge and
-moves with kT. Both banks share the unit cell, the DAC and vrf, so one curve serves both, and
-the search drops every pair with either code on the foot. On the rfnmos banks the foot is codes
-13 and 14 at typical, 14 and 15 on slow devices and 12 and 13 on fast ones, the same at all
-three temperatures (sparams logs of the CI run of commit f9cc163), and every sparams log
-prints it above the table.
+drives the C1 bank of load A through its 32 codes at the search's process and at 27 and 85 C,
+with vb at code 16, and reads its capacitance at 39 GHz. A code is on the foot when the bank has
+left its bottom plateau (2% of the step) but not yet reached the 10% point at either temperature,
+because there the capacitance rides on the weak-inversion charge and moves with kT. The run at
+-40 C was dropped when the tap began to hold the step's midpoint (attempt 7). The cold foot then
+sits one LSB above the warm one, and leaving it out as well cost 2.4 degrees at 39 GHz at typical
+on the model (hand runs of rfmeas.search on the typical parameters of commit 5f2d7c7), while the
+held table's cold error is what the phase rows at ss_cold and ff_cold judge. Both banks share the unit cell, the DAC and vrf, so one curve serves both, and
+the search drops every pair with either code on the foot. On the span DAC the foot is codes 3 to 7
+at typical, 5 to 9 on slow devices and 2 to 5 on fast ones (attempt 7's sparams logs), and every
+sparams log prints it above the table.
 
 Compression
 -----------

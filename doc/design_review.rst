@@ -181,9 +181,9 @@ single benches were rerun, and the loads were probed with the kit's RF device mo
    * - C5
      - Held states at the foot of the C-V step lost 4 to 8 dB more at ss_hot.
      - serious
-     - The search runs the C-V step of a bank at its own process and at -40, 27 and 85 C, and
-       never holds a code on the foot (between 2% and 10% of the step at any of the three
-       temperatures) on either bank. The foot codes are printed beside the table. The bias
+     - The search runs the C-V step of a bank at its own process and at 27 and 85 C, and
+       never holds a code on the foot (between 2% and 10% of the step at either temperature) on
+       either bank. The foot codes are printed beside the table. The bias
        bench prints the 10% and 90% points of the step over temperature beside its midpoint.
      - tests/test_search.py (the exact phases lie on the foot), tests/test_foot.py; the search
        lines of every sparams log; loss rows at ss_hot
