@@ -385,8 +385,11 @@ fell from 20.9 to 17.3 degrees (ss_cold) and the worst phase_error_39g from 12.2
      - 5.92 / 4.79
 
 At the hot corners the centre rows rose by 0.4 to 2.2 degrees, which we have not traced further.
-The mismatch, beam and compression benches were not rerun
-with this change. The sink's margin at ss_cold grew from 36 to 65 mV, because vrf at -40 C
+On attempt 7 (this tap with the span DAC, commit 9ddcc46) the mismatch bench gives at most
+1.09 degrees (state 12) and 0.156 dB (state 3) over its 20 samples, and the beam bench at typ
+applies all 32 entries, settles to 0.021 degrees and draws 0.552 mW at its worst entry
+(``signoff sim signoff/rigduo.toml mismatch`` and ``beam``, ``--corner typ``). The compression
+bench was not rerun with this change. The sink's margin at ss_cold grew from 36 to 65 mV, because vrf at -40 C
 sits 29 mV higher. The C-V runs sweep -40, 27 and 85 C at each corner's process and supply, so
 the two ss corners and the two ff corners share their tracking figures. On the schematic the
 shift is larger, at most 4.2 mV (ff process at 85 C; C-V step bench of ``make blocks``, commit
@@ -652,6 +655,12 @@ The dac5 check (benches/dac5_check.py in ``make blocks``, run on commit eb70169)
      - 2.48
      - 0.273
      - 26.7
+
+The C-V step bench of ``make blocks`` (benches/cv_step.py, on the load sheet with the retrimmed
+tap, commit 9ddcc46) puts the step's 10% point at code 6.9 at typical and between codes 3.9
+(ff_hot) and 10.2 (ss_cold) over the corners, and its 90% point between codes 21.0 (ff_cold) and
+24.7 (ss_hot), so the 32 codes span the step at every corner with a few codes of plateau beyond
+each end.
 
 INL is taken against vref (1/3 + code / 64) with no endpoint fit. Under the kit's mismatch the
 output sigma is 0.33 mV at code 16 and 0.35 mV at code 11 (60 seeds, DAC alone at typical, hand
