@@ -196,7 +196,8 @@ With the midpoint held, the foot moves by about one LSB each way, and a foot rul
 and 85 C left out codes 3 to 8 at typical, which took the typical 39 GHz row to 5.54 degrees
 (``make sparams CORNER=typ``, commit 5f2d7c7). The rule now looks at 27 and 85 C only (State
 table search). Among the band-wide rows, n261 at ss_cold (13.6 degrees) is now met, and the rest
-lie between 15.3 and 22.0 degrees.
+lie between 15.3 and 22.0 degrees. The CI run of commit 3a2b209 (the README's table) gave the
+same sparams figures to the last digit.
 
 Loss stays 2 to 9 dB above the 11 dB row in every attempt. The review's probes expected about
 17 dB at 28 GHz, and lossless varactors lifted their worst state only to a reflection magnitude of 0.26 to 0.46. A
@@ -678,6 +679,12 @@ is unchanged in its shares (2% and 10% of the step), and on the finer LSB it dro
 at typical and 5 to 8 on slow devices. The search also drops, at the typical process, every pair
 whose DC power from vref with rf_bias exceeds the dc_power row (none does at R = 5.5 kOhm), and
 prints the worst chosen pair's power at every corner.
+
+In the CI run of commit 3a2b209 the beam bench applies all 32 entries at every corner and settles
+to within 0.0079 to 0.597 degrees 100 ns after the strobe, the largest at ss_hot, where the table's
+largest step (entries 20 to 28) leaves 0.91 mV on va and 0.83 mV on vb. dc_power is 0.552 mW at
+typical, against 0.428 mW with the binary DAC, because the span network draws from vref at every
+code.
 
 State table search
 ------------------
