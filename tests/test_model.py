@@ -5,7 +5,8 @@ import pytest
 
 from rfmeas.figures import STATE_STEP_DEG, STATES
 from rfmeas.lut import readable_table
-from rfmeas.model import ModelError, frame_words, model_error, run_model_grid, spice_number, wiring
+from rfmeas.model import (POWER, ModelError, frame_words, model_error, read_block_results, read_power,
+                           run_model_grid, spice_number, wiring, write_power)
 
 CASE = "tests/cases/model/params.txt"
 STEPS = STATE_STEP_DEG * np.arange(STATES)
@@ -138,3 +139,44 @@ def test_short_parameter_file_fails(tmp_path):
     path.write_text(open(CASE).read().rsplit("end", 1)[0])
     with pytest.raises(ModelError):
         grid(path, tmp_path / "run")
+
+
+# DC power beside the parameter file
+
+def block_lines(levels, watts, bias_watts=60e-6):
+    return "\n".join([f"vrf 0.19 {bias_watts}"] + [f"dac {code} {level} {power}"
+                                                   for code, (level, power) in enumerate(zip(levels, watts))])
+
+
+def test_power_round_trip(tmp_path):
+    levels = 1.2 * (1 / 3 + np.arange(32) / 64)
+    watts = 1e-6 * (200 + np.arange(32))
+    power = {"bias": 60e-6, "dac": list(watts)}
+    write_power(tmp_path / POWER, list(levels), power)
+    bias, read_levels, read_watts = read_power(tmp_path / "params.txt")
+    assert bias == pytest.approx(60e-6)
+    assert read_levels == pytest.approx(levels)
+    assert read_watts[11] == pytest.approx(211e-6)
+
+
+def test_block_results_carry_dac_power():
+    levels = 1.2 * (1 / 3 + np.arange(32) / 64)
+    with pytest.raises(ModelError, match="wrong width"):
+        read_block_results(block_lines(levels, [1e-4] * 32).replace("dac 5 ", "dac 5 0.5 ", 1), [])
+
+
+@pytest.mark.parametrize("old, new", [("dac 11 ", "dac 12 "), ("bias ", "biased "), ("2.11", "2.1x")])
+def test_garbled_power_file_fails(tmp_path, old, new):
+    levels = 1.2 * (1 / 3 + np.arange(32) / 64)
+    write_power(tmp_path / POWER, list(levels), {"bias": 60e-6, "dac": list(1e-6 * (200 + np.arange(32)))})
+    path = tmp_path / POWER
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ModelError):
+        read_power(tmp_path / "params.txt")
+
+
+def test_missing_power_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_power(tmp_path / "params.txt")
