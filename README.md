@@ -78,7 +78,7 @@ bias, beside the locked bias_stability and bias_startup, and the bias bench runs
 load pair like the RF benches. The load pair's own configuration holds the balance of its two loads
 (load_pair_phase_balance, at most 1 degree, extracted).
 
-The CI run of commit 3a2b209 took 35 minutes on 8 cores (164 CPU minutes), over the 30 minutes aimed at: 22 minutes of benches and 11 minutes of planted faults. The longest benches are compression (12 minutes at typ, in one process) and beam (9 to 10 minutes at each corner: the table search on the model, the 32 entries, and two carrier transients of about 2.5 minutes each). The datasheet (doc/datasheet.rst) was generated from the same run. The commits after it add this table and the datasheet. The sign-off's own values file marks every row "schematic", while its run notes list only coupler, dac5 and band_driver as schematics for the benches that name load_pair, so the Source column above is taken from the configuration.
+The CI run of commit 3a2b209 took 35 minutes on 8 cores (164 CPU minutes), over the 30 minutes aimed at: 22 minutes of benches and 11 minutes of planted faults. The longest benches are compression (12 minutes at typ, in one process) and beam (9 to 10 minutes at each corner: the table search on the model, the 32 entries, and two carrier transients of about 2.5 minutes each). The datasheet (doc/datasheet.rst) was generated from the same run. The commits after it add this table, the datasheet and the design notes' references to the run, tests of the DC power file, the dac5 check's figure reader and the DAC's ideal transfer, and rows in signoff/pending for the design review's mends that are not built yet. CI was not run again on them. The sign-off's own values file marks every row "schematic", while its run notes list only coupler, dac5 and band_driver as schematics for the benches that name load_pair, so the Source column above is taken from the configuration.
 
 ## Ports
 
