@@ -723,9 +723,11 @@ Crossings
 
 Each block's shortest bench ran once outside CI at the crossings of the ranges: slow, cold and low
 supply with bcs passives; fast, hot and low supply with wcs passives; fast MOS with wcs passives
-and slow MOS with bcs passives at 27 C and 1.2 V. The dac5, coupler, cv_step and bias_loop rows
+and slow MOS with bcs passives at 27 C and 1.2 V. The coupler, cv_step and bias_loop rows
 are hand runs on commit da73404 (binary-weighted DAC, coupler at 39.1 GHz, rfnmos banks in the
-load sheet). The band driver has not changed since its row was run on commit 815c45d. Every
+load sheet, the tap before its retrim), and the dac5 row is the dac5 check of commit eb70169
+(R-2R ladder with its span network, see Control DAC span). The cv_step and bias_loop rows were not
+run again on the span DAC and the retrimmed tap. The band driver has not changed since its row was run on commit 815c45d. Every
 block still worked.
 
 .. list-table::
@@ -737,12 +739,12 @@ block still worked.
      - ff, 85 C, 1.08 V, wcs
      - ff, 27 C, wcs
      - ss, 27 C, bcs
-   * - dac5: worst INL (LSB), 1/4 LSB settling (ns)
-     - 0.007, 22.7
-     - 0.023, 20.4
-     - 0.018, 25.1
-     - 0.011, 24.8
-     - 0.022, 20.6
+   * - dac5 (R-2R with span network): worst INL (LSB), 1/4 LSB settling (ns)
+     - 0.065, 29.5
+     - 0.068, 26.4
+     - 0.069, 32.7
+     - 0.062, 32.4
+     - 0.074, 26.7
    * - band_driver at 1.08 V: delay (ns)
      - 0.30
      - 0.37
