@@ -386,7 +386,9 @@ fell from 20.9 to 17.3 degrees (ss_cold) and the worst phase_error_39g from 12.2
      - 5.92 / 4.79
 
 At the hot corners the centre rows rose by 0.4 to 2.2 degrees, which we have not traced further.
-On attempt 7 (this tap with the span DAC, commit 9ddcc46) the mismatch bench gives at most
+With the binary DAC the beam bench at typ gives 0.441 mW of dc_power (0.428 mW in the CI run of
+commit 5796db6) and 0.014 degrees of settling_39g (``signoff sim signoff/rigduo.toml beam --corner
+typ``, commit 23fc6db). On attempt 7 (this tap with the span DAC, commit 9ddcc46) the mismatch bench gives at most
 1.09 degrees (state 12) and 0.156 dB (state 3) over its 20 samples, and the beam bench at typ
 applies all 32 entries, settles to 0.021 degrees and draws 0.552 mW at its worst entry
 (``signoff sim signoff/rigduo.toml mismatch`` and ``beam``, ``--corner typ``). The compression
