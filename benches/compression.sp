@@ -177,7 +177,8 @@ while pass < worst_count
   alterparam code_a = $&code_a
   alterparam code_b = $&code_b
 
-  * transient reference at the small-signal drive, so that the integrator's own damping cancels
+  * transient reference at pmin, so that the integrator's own damping cancels; pmin already
+  * compresses the worst state, so the 1 dB point found below overstates the true one
   let power = pmin
   let amplitude_in = sqrt(8*50*1e-3*10^(power/10))
   alterparam drive = $&amplitude_in

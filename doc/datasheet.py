@@ -61,7 +61,8 @@ PORTS = {
     "b0": ("input", "DAC code of the C2 banks (code_b), b4 is the MSB"),
     "band": ("input", "0 selects n261, 1 selects n260"),
     "vdd": ("supply", "1.08 to 1.32 V, band driver"),
-    "vref": ("supply", "1.2 V reference rail of the DAC drivers and the varactor bias"),
+    "vref": ("supply", "1.2 V reference rail of the DAC drivers and the varactor bias. The phase figures "
+                       "hold with vref at 1.2 V, and the state table does not correct an error in vref"),
     "vss": ("ground", "common ground and substrate"),
 }
 BUSES = {"a0": [f"a{bit}" for bit in range(5)], "b0": [f"b{bit}" for bit in range(5)]}
@@ -602,6 +603,15 @@ def spec_lines(rows, corners):
     return lines
 
 
+def compression_words(rows):
+    """What the compression row's figure means, where the sheet gives it."""
+    if not any(row["name"] == "p1db_39g" for row in rows):
+        return []
+    return ["The compression deck takes its reference gain from a drive of -10 dBm, which already compresses "
+            "the worst state, so p1db_39g overstates the 1 dB compression point and the stretch row is missed "
+            "by more than the figure shows.", ""]
+
+
 def open_lines(rows):
     lines = []
     for row in rows:
@@ -663,6 +673,7 @@ def write_sheet(run, rows, corners, bits, period, plots, layout, leakage):
         f"The register draws {leakage:.0f} nW of leakage while idle, beside dc_power, from the flow bench's "
         "power report on the routed register with the typical Liberty.",
         "",
+        *compression_words(rows),
         "Rows not met",
         "------------",
         "",

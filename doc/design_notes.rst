@@ -492,9 +492,9 @@ termination had no driver resistance to match its legs.
 
 The control step deck gives the figures below (hand runs on commit 3d2f108 before the change and
 31ef697 after it).
-The phase bound multiplies each gate voltage's residual by the slope cap of 1000 deg/V and adds
-the two. It is pessimistic: before the change it gave 19.5 degrees at ss_hot where the beam bench
-measured 4.07.
+The phase bound multiplies each gate voltage's residual by the deck's own slope of 1000 deg/V
+(the search's cap is 1200 deg/V) and adds the two. It is pessimistic: before the change it gave
+19.5 degrees at ss_hot where the beam bench measured 4.07.
 
 .. list-table::
    :header-rows: 1
@@ -691,7 +691,7 @@ code.
 State table search
 ------------------
 
-The search keeps a hard cap of 1000 deg/V on a pair's phase slope in every pass, scans the start
+The search keeps a hard cap of 1200 deg/V on a pair's phase slope in every pass, scans the start
 phase and the loss level at the band centre, and then refines one state at a time against a cost
 that counts the RMS error at every judged frequency (the band edges at half the weight of the
 centre) and 1 degree for each dB that a state's loss lies more than 2.3 dB from the set's mean.
@@ -714,11 +714,13 @@ Compression
 -----------
 
 One 2 ns transient of the whole top costs several CPU seconds on the RF device model. The
-compression deck therefore screens every n260 state at -10 dBm and at the stretch target of
+compression deck therefore screens every n260 state with one transient at the stretch target of
 +3 dBm against its AC gain, and searches the 1 dB point only for the two states that compress
-most there. The worst state compresses at -4.7 dBm (compression, typical, CI run of commit
-f9cc163), against the stretch target of +3 dBm. It was -3.6 dBm before the retune (CI run of
-commit 0ddde41).
+most there, against the gain of a transient at -10 dBm. That reference drive already compresses
+the worst state, so the deck's figure overstates the 1 dB compression point and the stretch row
+is missed by more than it shows. The deck gives -5.97 dBm for the worst state (p1db_39g, typical,
+CI run of commit 3a2b209), against the stretch target of +3 dBm. It also reads 1.6 to 2 ns after
+an abrupt carrier start, which the open list names.
 
 Crossings
 ---------

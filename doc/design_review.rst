@@ -174,7 +174,7 @@ single benches were rerun, and the loads were probed with the kit's RF device mo
    * - C4
      - The slope rule acted only among near ties, so five states sat above the slope cap.
      - serious
-     - A hard cap of 1000 deg/V in every pass of the search; the chosen slopes are printed
+     - A hard cap of 1200 deg/V in every pass of the search; the chosen slopes are printed
        beside the table.
      - tests/test_search.py (a steep pair that is the nearest phase, too few pairs under the
        cap); the search line of every sparams log

@@ -195,3 +195,15 @@ def test_missing_or_garbled_leakage(run, text):
     (run / "spec" / "flow" / "typ" / "command.log").write_text(text)
     with pytest.raises(datasheet.InputError, match="idle_leakage_nw"):
         build(run)
+
+
+def test_vref_condition_in_port_table(run):
+    text, _ = build(run)
+    assert row_of(text, "vref")[1].endswith("the state table does not correct an error in vref")
+
+
+def test_compression_words_only_beside_the_row():
+    # the case has no p1db_39g row, so its sheet carries no words on the compression figure
+    assert datasheet.compression_words([{"name": "phase_error_28g"}]) == []
+    words = " ".join(datasheet.compression_words([{"name": "p1db_39g"}]))
+    assert "-10 dBm" in words and "overstates the 1 dB compression point" in words

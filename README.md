@@ -71,7 +71,7 @@ Figures of the CI run of commit 3a2b209 on a clean clone (.ci/run, 2026-12-21). 
 | bias_sink_saturation | >= 0 mV | extracted load_pair | 78.8 | 65.4 | 66.1 | 88.6 | 87 |
 <!-- results end -->
 
-The mismatch rows give the worst of the 16 n260 states (sigma of 20 seeded samples at typ). model_agreement_39g holds the model to the transistors on the extracted load pair at every corner, both run from the same table. The logic, reset and flow rows run once, because no corner bears on them: the logic bench checks beam_state against the model in Icarus, and the flow bench runs the stock OpenROAD flow and times the routed register at the slow and fast corners with a 5% derate. Rows that are not met are listed with their reasons in signoff/pending. The phase rows at 28 and 39 GHz are met at every corner. The mean loss rows are out of reach on this kit's RF varactor (four records under doc/attempts, marked so in the locked limits), and the loss spread and band-wide phase rows are not met. The design notes give the recorded attempts and why.
+The mismatch rows give the worst of the 16 n260 states (sigma of 20 seeded samples at typ). model_agreement_39g holds the model to the transistors on the extracted load pair at every corner, both run from the same table. The logic, reset and flow rows run once, because no corner bears on them: the logic bench checks beam_state against the model in Icarus, and the flow bench runs the stock OpenROAD flow and times the routed register at the slow and fast corners with a 5% derate. Rows that are not met are listed with their reasons in signoff/pending. The phase rows at 28 and 39 GHz are met at every corner. The mean loss rows are out of reach on this kit's RF varactor (four records under doc/attempts, marked so in the locked limits), and the loss spread and band-wide phase rows are not met. The design notes give the recorded attempts and why. p1db_39g is read against the compression deck's gain at a drive of -10 dBm, which already compresses the worst state, so the figure overstates the 1 dB compression point and the stretch row is missed by more than it shows.
 
 bias_tracking, bias_loop_gain and bias_sink_saturation are the project's own rows for the varactor
 bias, beside the locked bias_stability and bias_startup, and the bias bench runs on the extracted
@@ -88,7 +88,7 @@ The CI run of commit 3a2b209 took 35 minutes on 8 cores (164 CPU minutes), over 
 | a0 to a4, b0 to b4 | input | DAC codes of the C1 and C2 banks (a4 and b4 are the MSBs), from the beam-state register through standard-cell buffers on vdd |
 | band | input | 0 selects n261, 1 selects n260 |
 | vdd | supply | 1.08 to 1.32 V, band driver and register |
-| vref | supply | 1.2 V reference rail of the DAC drivers and the varactor bias |
+| vref | supply | 1.2 V reference rail of the DAC drivers and the varactor bias. The phase figures hold with vref at 1.2 V, and the state table does not correct an error in vref |
 | vss | ground | |
 
 ## Getting started
